@@ -4,7 +4,7 @@ import klayout.db as db
 
 from .. import tech
 from .geometry import LayoutError
-from .mos import check_device, draw_mos, draw_poly_contact, parse_contacts, parse_extra
+from .mos import draw_mos, draw_poly_contact
 from .row import draw_contact_array, draw_row, draw_tap
 
 LIBRARY_NAME = "mosaic_warden"
@@ -75,6 +75,20 @@ class Tap(db.PCellDeclarationHelper):
         draw_tap(self.cell, self.kind, 0, 0, self.width, self.height)
 
 
+# parameters a request must state; the others have safe defaults
+REQUIRED = {"Mos": ("device", "w", "fingers"), "Row": ("sites",), "Tap": ("kind",),
+            "ContactArray": ("cut", "width", "height"), "PolyContact": ()}
+
+DRAW = {
+    "Mos": lambda cell, v: draw_mos(cell, v["device"], v["w"], v["l"], v["fingers"], v["contacts"],
+                                    v["poly_below"], v["poly_above"], v["extra"]),
+    "PolyContact": lambda cell, v: draw_poly_contact(cell, 0, 0, v["pad"], v["poly_pad"]),
+    "ContactArray": lambda cell, v: draw_contact_array(cell, v["cut"], 0, 0, v["width"], v["height"],
+                                                       v["below"] or None, v["above"] or None),
+    "Row": lambda cell, v: draw_row(cell, v["sites"], v["rows"]),
+    "Tap": lambda cell, v: draw_tap(cell, v["kind"], 0, 0, v["width"], v["height"]),
+}
+
 PCELLS = {"Mos": Mos, "PolyContact": PolyContact, "ContactArray": ContactArray, "Row": Row, "Tap": Tap}
 
 
@@ -106,6 +120,9 @@ def _validate(name, params):
     unknown = set(params) - set(known)
     if unknown:
         raise LayoutError(f"{name}: unknown parameters {sorted(unknown)}")
+    missing = [key for key in REQUIRED[name] if key not in params]
+    if missing:
+        raise LayoutError(f"{name}: missing parameters {missing}")
     values = {}
     for key, spec in known.items():
         value = params.get(key, spec.default)
@@ -119,10 +136,10 @@ def _validate(name, params):
         elif spec.type == db.PCellParameterDeclaration.TypeString and not isinstance(value, str):
             raise LayoutError(f"{name}: {key} must be a string, not {value!r}")
         values[key] = value
-    if name == "Mos":
-        check_device(values["device"], values["w"], values["l"], values["fingers"])
-        parse_contacts(values["contacts"], values["fingers"])
-        parse_extra(values["extra"], values["fingers"])
+    # draw once into a scratch layout, so every rule the drawing checks is checked here
+    scratch = db.Layout()
+    scratch.dbu = tech.DBU
+    DRAW[name](scratch.create_cell("scratch"), values)
     return values
 
 

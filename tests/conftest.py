@@ -1,0 +1,33 @@
+import os
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", ""))
+KIT_GDS = PDK_ROOT / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "gds" / "sky130_fd_sc_hd.gds"
+CELLS = ["mw_mux2_1", "mw_einvp_1"]
+
+
+@pytest.fixture(scope="session")
+def kit_gds():
+    if not KIT_GDS.is_file():
+        pytest.fail(f"the kit's GDS is missing: {KIT_GDS} (is PDK_ROOT set?)")
+    return KIT_GDS
+
+
+@pytest.fixture(scope="session")
+def built_cells(tmp_path_factory):
+    """Each cell's GDS drawn afresh by its layout script into a scratch folder."""
+    from mosaic_warden import build
+
+    folder = tmp_path_factory.mktemp("gds")
+    old = os.environ.get("MOSAIC_ROOT")
+    os.environ["MOSAIC_ROOT"] = str(ROOT)
+    try:
+        return {cell: build.gds(cell, folder / f"{cell}.gds") for cell in CELLS}
+    finally:
+        if old is None:
+            os.environ.pop("MOSAIC_ROOT")
+        else:
+            os.environ["MOSAIC_ROOT"] = old

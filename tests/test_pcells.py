@@ -1,0 +1,109 @@
+import klayout.db as db
+import pytest
+
+from mosaic_warden import tech
+from mosaic_warden.pcells import LayoutError, place
+
+
+@pytest.fixture
+def layout():
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    return layout
+
+
+def area_um2(cell, layout, *names):
+    regions = [db.Region(cell.begin_shapes_rec(layout.layer(*tech.layer(n)))) for n in names]
+    result = regions[0]
+    for other in regions[1:]:
+        result = result & other
+    return result.area() * layout.dbu ** 2
+
+
+@pytest.mark.parametrize("device,w", [(tech.NFET, 0.415), (tech.PFET, 0.415), (tech.NFET, 0.425), (tech.PFET, 1.005)])
+def test_width_just_past_a_device_limit_is_refused(layout, device, w):
+    with pytest.raises(LayoutError, match="W ="):
+        place(layout, "Mos", device=device, w=w, fingers=1)
+
+
+@pytest.mark.parametrize("device,w", [(tech.NFET, 0.42), (tech.PFET, 0.42), (tech.PFET, 1.0)])
+def test_width_at_a_device_limit_is_drawn(layout, device, w):
+    assert place(layout, "Mos", device=device, w=w, fingers=1) is not None
+
+
+@pytest.mark.parametrize("l", [0.145, 0.155, 0.18])
+def test_any_other_length_is_refused(layout, l):
+    with pytest.raises(LayoutError, match="L ="):
+        place(layout, "Mos", device=tech.NFET, w=0.42, l=l, fingers=1)
+
+
+@pytest.mark.parametrize("fingers", [0, -1])
+def test_finger_count_below_one_is_refused(layout, fingers):
+    with pytest.raises(LayoutError, match="fingers"):
+        place(layout, "Mos", device=tech.NFET, w=0.42, fingers=fingers)
+
+
+@pytest.mark.parametrize("params,message", [
+    ({"w": 0.42, "fingers": 1}, "missing parameters \\['device'\\]"),
+    ({"device": tech.NFET, "fingers": 1}, "missing parameters \\['w'\\]"),
+    ({"device": tech.NFET, "w": "0.42x", "fingers": 1}, "w must be a number"),
+    ({"device": tech.NFET, "w": 0.42, "fingers": 1.5}, "fingers must be a whole number"),
+    ({"device": "nokit_nfet", "w": 0.42, "fingers": 1}, "unknown device"),
+    ({"device": tech.NFET, "w": 0.42, "fingers": 2, "contacts": "cxc"}, "contacts"),
+    ({"device": tech.NFET, "w": 0.42, "fingers": 2, "extra": "0 0.1"}, "extra"),
+    ({"device": tech.NFET, "w": 0.42, "fingers": 1, "width": 1.0}, "unknown parameters"),
+])
+def test_missing_or_garbled_parameter_fails(layout, params, message):
+    with pytest.raises(LayoutError, match=message):
+        place(layout, "Mos", **params)
+
+
+def test_other_pcells_refuse_garbled_requests(layout):
+    with pytest.raises(LayoutError, match="sites"):
+        place(layout, "Row", sites=0)
+    with pytest.raises(LayoutError, match="missing"):
+        place(layout, "Row")
+    with pytest.raises(LayoutError, match="ptap or ntap"):
+        place(layout, "Tap", kind="nokit")
+    with pytest.raises(LayoutError, match="no room"):
+        place(layout, "ContactArray", cut="mcon", width=0.2, height=0.29)
+    with pytest.raises(LayoutError, match="no PCell"):
+        place(layout, "Resistor")
+
+
+@pytest.mark.parametrize("device,w,fingers,expected", [
+    # 0.42 x 0.15 x 3 and 0.55 x 0.15 x 2, worked out on paper
+    (tech.NFET, 0.42, 3, 0.189),
+    (tech.PFET, 0.55, 2, 0.165),
+    (tech.PFET, 1.0, 1, 0.15),
+])
+def test_drawn_gate_area_is_w_times_l_times_fingers(layout, device, w, fingers, expected):
+    cell = place(layout, "Mos", device=device, w=w, fingers=fingers, contacts="c" + "u" * (fingers - 1) + "c")
+    assert area_um2(cell, layout, "poly", "diff") == pytest.approx(expected, abs=1e-6)
+
+
+def test_contacted_gate_pitch(layout):
+    cell = place(layout, "Mos", device=tech.NFET, w=0.42, fingers=2)
+    gates = (db.Region(cell.begin_shapes_rec(layout.layer(*tech.layer("poly"))))).merged()
+    lefts = sorted(p.bbox().left * layout.dbu for p in gates.each())
+    # licon 0.17 um with 0.055 um to each gate
+    assert lefts[1] - lefts[0] == pytest.approx(0.43)
+
+
+def test_row_frame_bands(layout):
+    cell = place(layout, "Row", sites=3)
+    width = 3 * tech.SITE_WIDTH
+    outline = db.Region(cell.begin_shapes_rec(layout.layer(*tech.layer("prBoundary.boundary")))).bbox()
+    assert outline.width() * layout.dbu == pytest.approx(width)
+    assert outline.height() * layout.dbu == pytest.approx(tech.ROW_HEIGHT)
+    mcons = db.Region(cell.begin_shapes_rec(layout.layer(*tech.layer("mcon"))))
+    assert mcons.count() == 2 * 3
+
+
+def test_double_row_shares_the_middle_rail(layout):
+    cell = place(layout, "Row", sites=2, rows=2)
+    nwell = db.Region(cell.begin_shapes_rec(layout.layer(*tech.layer("nwell")))).merged()
+    assert nwell.count() == 1
+    box = nwell.bbox()
+    assert box.bottom * layout.dbu == pytest.approx(tech.ROW["nwell"][0])
+    assert box.top * layout.dbu == pytest.approx(2 * tech.ROW_HEIGHT - tech.ROW["nwell"][0])
