@@ -107,3 +107,27 @@ def test_double_row_shares_the_middle_rail(layout):
     box = nwell.bbox()
     assert box.bottom * layout.dbu == pytest.approx(tech.ROW["nwell"][0])
     assert box.top * layout.dbu == pytest.approx(2 * tech.ROW_HEIGHT - tech.ROW["nwell"][0])
+
+
+def count(cell, layout, name):
+    return db.Region(cell.begin_shapes_rec(layout.layer(*tech.layer(name)))).count()
+
+
+@pytest.mark.parametrize("cut,width,height,cuts", [
+    # licon 0.17 at 0.17 spacing with 0.06 enclosure: (0.29 + 0.34) holds two across
+    ("licon", 0.63, 0.29, 2),
+    ("mcon", 0.29, 0.29, 1),
+    ("mcon", 0.65, 0.65, 4),
+    ("via", 0.32, 0.32, 1),
+])
+def test_contact_array_fills_its_box(layout, cut, width, height, cuts):
+    cell = place(layout, "ContactArray", cut=cut, width=width, height=height)
+    assert count(cell, layout, cut) == cuts
+
+
+@pytest.mark.parametrize("kind,implant", [("ptap", "psdm"), ("ntap", "nsdm")])
+def test_tap_draws_its_implant_and_well(layout, kind, implant):
+    cell = place(layout, "Tap", kind=kind, width=0.29, height=0.75)
+    assert count(cell, layout, "licon") == 2
+    assert count(cell, layout, implant) == 1
+    assert count(cell, layout, "nwell") == (1 if kind == "ntap" else 0)

@@ -479,6 +479,14 @@ RULES = {
     "met1.enclose_mcon": 0.03,
     "met1.enclose_mcon_pair": 0.06,
     "met1.area": 0.083,
+    "via.size": 0.15,
+    "via.space": 0.17,
+    "met1.enclose_via": 0.055,
+    "met1.enclose_via_pair": 0.085,
+    "met2.enclose_via": 0.055,
+    "met2.enclose_via_pair": 0.085,
+    "tap.enclose_implant": 0.125,
+    "nwell.enclose_ntap": 0.18,
 }
 
 # Devices we draw

@@ -27,8 +27,8 @@ def cut_positions(start, stop, size, space, enclose):
     room = stop - start - 2 * enclose
     if room < size - 1e-9:
         raise LayoutError(f"no room for a {size} um cut in {stop - start:.3f} um")
-    count = int((room - size) // (size + space) + 1 + 1e-9)
     pitch = size + space
+    count = int((room - size + 1e-9) // pitch) + 1
     span = (count - 1) * pitch
     first = start + (stop - start - span) / 2
     return [tech.snap(first + k * pitch) for k in range(count)]
@@ -42,15 +42,6 @@ def cut_column(cell, name, x, y1, y2, enclose):
     for y in ys:
         draw(cell, name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
     return ys
-
-
-def cut_row(cell, name, y, x1, x2, enclose):
-    size = R[f"{name}.size"]
-    space = R[f"{name}.space"]
-    xs = cut_positions(x1, x2, size, space, enclose)
-    for x in xs:
-        draw(cell, name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-    return xs
 
 
 def pin(cell, net, x1, y1, x2, y2, layer="li1"):

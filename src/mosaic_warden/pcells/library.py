@@ -44,7 +44,8 @@ class PolyContact(db.PCellDeclarationHelper):
 class ContactArray(db.PCellDeclarationHelper):
     def __init__(self):
         super().__init__()
-        self.param("cut", self.TypeString, "Cut", default="mcon", choices=[("licon", "licon"), ("mcon", "mcon")])
+        self.param("cut", self.TypeString, "Cut", default="mcon",
+                   choices=[("licon", "licon"), ("mcon", "mcon"), ("via", "via")])
         self.param("width", self.TypeDouble, "Width (um)", default=0.29)
         self.param("height", self.TypeDouble, "Height (um)", default=0.29)
         self.param("below", self.TypeString, "Layer below", default="li1")

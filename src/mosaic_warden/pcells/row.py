@@ -68,10 +68,8 @@ def draw_row(cell, sites, rows=1, labels=True):
 
 
 def draw_tap(cell, kind, x1, y1, x2, y2):
-    """A substrate (ptap) or well (ntap) tap with one licon column and li1 over it.
-
-    The caller places it inside the matching implant and, for an ntap, inside the n-well.
-    """
+    """A substrate (ptap) or well (ntap) tap with one licon column, li1 over it, its implant
+    and, for an ntap, the n-well around it."""
     if kind not in ("ptap", "ntap"):
         raise LayoutError(f"tap kind must be ptap or ntap, not {kind!r}")
     draw(cell, "tap", x1, y1, x2, y2)
@@ -80,14 +78,27 @@ def draw_tap(cell, kind, x1, y1, x2, y2):
     half = R["li.width"] / 2
     reach = R["licon.size"] / 2 + R["li.enclose_licon_pair"]
     draw(cell, "li1", x - half, min(y1, ys[0] - reach), x + half, max(y2, ys[-1] + reach))
+    implant = R["tap.enclose_implant"]
+    draw(cell, "psdm" if kind == "ptap" else "nsdm", x1 - implant, y1 - implant, x2 + implant, y2 + implant)
+    if kind == "ntap":
+        well = R["nwell.enclose_ntap"]
+        draw(cell, "nwell", x1 - well, y1 - well, x2 + well, y2 + well)
     return ys
 
 
+CUTS = {
+    # cut: (layer below, layer above, enclosure on the long sides)
+    "licon": ("diff", "li1", "licon.diff_enclose_pair"),
+    "mcon": ("li1", "met1", "met1.enclose_mcon_pair"),
+    "via": ("met1", "met2", "met1.enclose_via_pair"),
+}
+
+
 def draw_contact_array(cell, cut, x1, y1, x2, y2, below=None, above=None):
-    """A grid of licon or mcon cuts filling a box, with the layers it joins drawn over the box."""
-    if cut not in ("licon", "mcon"):
-        raise LayoutError(f"cut must be licon or mcon, not {cut!r}")
-    enclose = R["met1.enclose_mcon_pair"] if cut == "mcon" else R["licon.diff_enclose_pair"]
+    """A grid of licon, mcon or via cuts filling a box, with the layers it joins drawn over the box."""
+    if cut not in CUTS:
+        raise LayoutError(f"cut must be one of {', '.join(CUTS)}, not {cut!r}")
+    enclose = R[CUTS[cut][2]]
     size, space = R[f"{cut}.size"], R[f"{cut}.space"]
     for x in cut_positions(x1, x2, size, space, enclose):
         cut_column(cell, cut, x, y1, y2, enclose)
