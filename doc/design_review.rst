@@ -103,3 +103,157 @@ First review
        ``lef/``, and a committed LEF says in its first line which command made it.
      - Signoff's ``rebuilt`` check on both LEF views, in every CI run. Liberty, Verilog and
        datasheets join it when they are built.
+
+Second review
+-------------
+
+A second reading of the plan and the locked specification found five cases. None of the
+parts they touch is built yet, so no case was run on our cells. Each case holds for the
+plan as written. The fix of each goes into the description of the part in
+*Parts of the first release still to be built*, into a row of our own configuration where a figure can carry it,
+and onto the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - high
+     - A periphery strike that flips a Hydra latch passes every locked row, because the
+       Hydra rows read ``failures`` and the natural reading of ``failures`` leaves
+       periphery cases out, as ``strikes`` does.
+     - ``failures`` counts the distinct failing cases of every kind. Our own rows hold
+       ``periphery_failures`` of both Hydra cells to zero as well.
+     - Rows ``hydra_periphery_failures`` and ``hydramux_periphery_failures``; open as
+       ``release:case:failures_sum``.
+   * - 2
+     - medium
+     - The DICE ``nodes`` figure measures only CCE neighbours, so N1 beside N3 (or N2 beside
+       N4), the pairs that flip DICE, can be drawn 0.6 um apart while ``dice_min_um`` still
+       reads 1.0 um.
+     - The same-class pairs are measured too, at the same 1.0 um, and printed as
+       ``dice_class_min_um``.
+     - Row ``dice_class_separation``; open as ``release:case:dice_same_class``.
+   * - 3
+     - high
+     - Recovery is limited by the weak-NMOS corner, but the campaign runs only at tt and ss,
+       where both devices are slow. A layout that no longer recovers there passes every row.
+     - A fixed list of contested triples is run again on the extracted netlist with the
+       skewed models, and its failures are printed as ``skew_failures``.
+     - Rows ``hydra_skew_failures`` and ``hydramux_skew_failures``; open as
+       ``release:case:contested_corners``.
+   * - 4
+     - medium
+     - Two phase inverters drawn side by side let one particle hit two phase nets. In DICE
+       that is an ordinary write, and in Hydra it opens up to six D-class nodes. Periphery
+       nets are struck only alone and ``nodes`` measures only storage nodes.
+     - Phase pairs, footers and headers are held apart from each other and from the nodes
+       they can upset, and printed as ``*_periphery_min_um``.
+     - Rows ``*_periphery_separation``; open as ``release:case:phase_separation``.
+   * - 5
+     - medium
+     - The kit's abutment check leaves out npc. A cell with a poly contact 0.185 um from its
+       side edge keeps every listed layer at half spacing, but its npc ends 0.085 um from
+       the edge and two such cells abutted leave 0.17 um, under the 0.27 um rule.
+     - npc becomes a boundary layer with its width, spacing and notch rules, as refined in
+       finding C5 below.
+     - Open as ``release:kit:abutment_npc``.
+
+Review of the fixes
+-------------------
+
+The five fixes change the plan, so they were worked through once more on concrete cases
+before anything is built on them. The numbers below come from a schematic model of the
+Hydra-DICE core written for this review (24 CCEs, footers and headers of two 0.42 um
+fingers, 1.5 fF on each node, no parasitics). The node capacitance is an assumption, so
+the voltages show trends rather than margins. The drive currents were measured with single
+0.42/0.15 um devices at 1.8 V and 25 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 45 42
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+   * - C1
+     - medium
+     - If cases are classed by how many nets are struck, a footer-source strike counts as a
+       single as well as a periphery case, and one failing case prints ``failures`` = 2.
+       If periphery cases counted in ``strikes``, 20 missing storage cases would go unseen,
+       because ``dice_strikes`` >= 28 is exactly 2 x (4 + 6 + 4).
+     - Class each case by its kind (single, pair, triple, periphery, skew). ``failures`` is
+       the number of distinct failing cases over all kinds. ``strikes`` and
+       ``dead_strikes`` count storage cases at the signoff corner only. Deck tests: one
+       periphery failure gives failures 1, single 0, periphery 1; one single failure gives
+       1, 1, 0.
+   * - C2
+     - low
+     - The natural DICE layout shares the D diffusion between the N2 and N4 transmission
+       gates, which puts N2 and N4 about 0.61 um apart. When both nodes lie on one strip, a
+       distance taken between whole diffusion polygons is 0 or not taken at all.
+     - Measure between the source and drain regions of each net (diffusion less poly).
+       Print ``dice_class_min_um`` apart from the locked figure. 1.0 um fits in one row.
+   * - C3
+     - high
+     - On this kit the model section ``sf`` is the strong-NMOS, weak-PMOS one: a 0.42/0.15
+       nfet_01v8 gives 214 uA in ``sf``, 185 uA in ``tt`` and 157 uA in ``fs``, and the hvt
+       PMOS gives 41.6, 55.5 and 72.1 uA. A bench that runs ``sf`` as its slow-NMOS corner
+       runs the easiest case. The contested node (one NMOS through a footer against two
+       PMOS) settles at 0.16 V at tt, 0.10 V in ``sf`` and 0.26 V in ``fs`` in the model.
+       Signoff hands the bench only the header of its own corner.
+     - Name the skew runs by device behaviour (weak NMOS is section ``fs`` here) and test
+       the drive order in a deck. Take the model path from signoff's header, change only the
+       section, and keep that run's VDD and temperature; fail when the line cannot be read.
+       The contested list is fixed by topology: every triple that holds a pair leaving one
+       node with two flipped neighbours (N1+N9, N8+N16, N4+N12, N5+N13 for D = 0; N2+N4,
+       N13+N15, N1+N3, N14+N16 for D = 1), 112 cases, about 45 core-seconds per cell and
+       corner. Count skew cases in ``skew_failures`` and their dead cases apart.
+   * - C4
+     - medium
+     - Phase nets reach diffusion only at their inverters' drains. A hit on one phase
+       pair's drain and a storage node flips four nodes: the pair serving N4, N5 and N15
+       next to N9 also flips N9. A hit on N1 and N9 with footer column 0 lifts that footer
+       to about 1 V while N5 depends on it alone. Folding these distances into the locked
+       minimum would hide which rule failed.
+     - Measure between groups: each storage node, each phase pair, each footer and header
+       source. Require 1.0 um between a phase pair and a storage node, between two phase
+       pairs, and between a footer or header and the contested pair it carries. Print
+       ``*_periphery_min_um``. Fix the phase-pair assignment as {N2, N7, N13},
+       {N4, N5, N15}, {N10, N12}, which splits all four contested pairs.
+   * - C5
+     - medium
+     - Every kit neighbour's npc band reaches the edge at y 0.975 to 1.345 um. Our npc
+       stopping 0.135 um from the edge there keeps the half rule but lies 0.135 um from the
+       kit band after abutment. A 0.37 um band meeting a taller one makes 0.07 um jogs, not
+       a notch.
+     - Inside the window y 0.705 to 1.615 um npc keeps 0.27 um from a side edge or crosses
+       it; outside it the half rule holds. Check spacing on the merged cell too. Plant four
+       cases: 0.085 um (fails), 0.135 um inside the window (fails), 0.135 um outside it
+       (passes), a band crossing the edge (passes).
+   * - F1
+     - medium
+     - With D = 1 the complement nodes held by two rail NMOS (N6, N8, N9, N11) peak at only
+       0.83 to 0.86 V after 50 fC in the model, so ``hydra_dead_strikes`` <= 0 is at risk;
+       158 of 1,392 cases at tt were dead in the model.
+     - Run the 32 single-node cases first on the extracted netlist. If nodes stay live by
+       too little, the campaign charge is raised to one stated value for every case, and
+       the holding NMOS keep their size.
+   * - F2
+     - low
+     - ``hydra_periphery_strikes`` >= 20 cannot be met by one pass over about 16 periphery
+       nets (6 phase, 4 footer, 4 header, 2 in the buffer).
+     - Every periphery net is struck at both data values, about 32 cases.
+
+Found sound: the intent of case 1's fix, since the DICE rows keep their meaning and
+``dice_pair_failures`` >= 1 is still reached (N1 with N3 and N2 with N4 fail at both data
+values in the model); that 1.0 um between DICE same-class nodes fits in one row; that the
+contested list needs no seed; and that the 112 contested cases recover in the model at
+the weak-NMOS section at 1.6 V and 100 C with a one-finger footer, the contested node
+staying between 0.10 and 0.34 V.
