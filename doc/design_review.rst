@@ -1,12 +1,16 @@
 Design review
 =============
 
-The plan of the library was reviewed before it was built. Each finding below gives the
-case that fails, its severity, the fix we took, and what covers it now: a test, a signoff
-check, or the row of ``signoff/pending`` that stays open until the part exists.
+Two readings of the plan found the cases below before the parts they touch were built.
+Each finding gives the case that fails, its severity, the fix we took, and what covers it
+now: a test, a signoff check, or the row of ``signoff/pending`` that stays open until the
+part exists.
 
 First review
 ------------
+
+The voltages, times and counts in this table are the ones the first review reported with
+its findings. They were not run again here.
 
 .. list-table::
    :header-rows: 1
@@ -168,9 +172,9 @@ Review of the fixes
 -------------------
 
 The five fixes change the plan, so they were worked through once more on concrete cases
-before anything is built on them. The numbers below come from a schematic model of the
-Hydra-DICE core written for this review (24 CCEs, footers and headers of two 0.42 um
-fingers, 1.5 fF on each node, no parasitics). The node capacitance is an assumption, so
+before anything is built on them. The numbers below come from ngspice 45 runs, made for
+this review on 2026-12-19, of a schematic model of the Hydra-DICE core (24 CCEs, footers
+and headers of two 0.42 um fingers, 1.5 fF on each node, no parasitics). The node capacitance is an assumption, so
 the voltages show trends rather than margins. The drive currents were measured with single
 0.42/0.15 um devices at 1.8 V and 25 C.
 

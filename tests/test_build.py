@@ -10,6 +10,9 @@ def project(tmp_path, monkeypatch):
     return tmp_path
 
 
+HEADER = 'name = "mw_case_1"\nfunction = "x"\ncounterpart = "k"\nsite = "unithd"\n'
+
+
 def write(project, text):
     path = project / "cells" / "mw_case_1" / "cell.toml"
     path.write_text(text)
@@ -28,25 +31,25 @@ def test_garbled_definition_names_the_file(project):
 
 
 def test_definition_without_pins_fails(project):
-    write(project, 'name = "mw_case_1"\nfunction = "x"\ncounterpart = "k"\nsite = "unithd"\n')
+    write(project, HEADER)
     with pytest.raises(build.BuildError, match="missing key 'pins'"):
         build.definition("mw_case_1")
 
 
 def test_definition_with_a_wrong_direction_fails(project):
-    write(project, 'name = "mw_case_1"\nfunction = "x"\ncounterpart = "k"\nsite = "unithd"\n[pins]\nA = "sideways"\n')
+    write(project, HEADER + '[pins]\nA = "sideways"\n')
     with pytest.raises(build.BuildError, match="direction 'sideways'"):
         build.definition("mw_case_1")
 
 
 def test_lef_without_gds_fails(project):
-    write(project, 'name = "mw_case_1"\nfunction = "x"\ncounterpart = "k"\nsite = "unithd"\n[pins]\nA = "input"\n')
+    write(project, HEADER + '[pins]\nA = "input"\n')
     with pytest.raises(build.BuildError, match="no GDS"):
         build.lef("mw_case_1")
 
 
 def test_layout_script_without_build_fails(project):
-    write(project, 'name = "mw_case_1"\nfunction = "x"\ncounterpart = "k"\nsite = "unithd"\n[pins]\nA = "input"\n')
+    write(project, HEADER + '[pins]\nA = "input"\n')
     (project / "cells" / "mw_case_1" / "mw_case_1.py").write_text("SITES = 1\n")
     with pytest.raises(build.BuildError, match="no build\\(\\) function"):
         build.gds("mw_case_1", project / "out.gds")

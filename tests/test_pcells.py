@@ -72,7 +72,7 @@ def test_other_pcells_refuse_garbled_requests(layout):
 
 
 @pytest.mark.parametrize("device,w,fingers,expected", [
-    # 0.42 x 0.15 x 3 and 0.55 x 0.15 x 2, worked out on paper
+    # W x L x fingers: 0.42 x 0.15 x 3, 0.55 x 0.15 x 2 and 1.0 x 0.15 x 1
     (tech.NFET, 0.42, 3, 0.189),
     (tech.PFET, 0.55, 2, 0.165),
     (tech.PFET, 1.0, 1, 0.15),
