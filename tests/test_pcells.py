@@ -131,3 +131,12 @@ def test_tap_draws_its_implant_and_well(layout, kind, implant):
     assert count(cell, layout, "licon") == 2
     assert count(cell, layout, implant) == 1
     assert count(cell, layout, "nwell") == (1 if kind == "ntap" else 0)
+
+
+def test_row_cell_keeps_pmos_under_the_contact_row():
+    from mosaic_warden.pcells.cell import RowCell
+
+    cell = RowCell("mw_case_1", 4)
+    assert cell.pmos(0.135, 1, w=tech.PLAN["pfet.w_max"]) == (1.935, 2.485)
+    with pytest.raises(LayoutError, match="upper contact row"):
+        cell.pmos(0.135, 1, w=tech.PLAN["pfet.w_max"] + 0.005)

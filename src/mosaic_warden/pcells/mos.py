@@ -1,7 +1,5 @@
 """MOS finger stack: one diffusion strip crossed by gate fingers."""
 
-import klayout.db as db
-
 from .. import tech
 from .geometry import LayoutError, cut_column, draw
 
@@ -128,8 +126,3 @@ def draw_poly_contact(cell, x, y, pad="horizontal", poly_pad=None):
         ex, ey = (wide, narrow) if direction == "horizontal" else (narrow, wide)
         draw(cell, name, x - half - ex, y - half - ey, x + half + ex, y + half + ey)
     draw(cell, "licon", x - half, y - half, x + half, y + half)
-
-
-def box_of(cell, name):
-    index = cell.layout().layer(*tech.layer(name))
-    return db.Region(cell.begin_shapes_rec(index)).bbox().to_dtype(cell.layout().dbu)

@@ -4,8 +4,8 @@ mosaic-warden is a library of radiation-tolerant standard cells for SKY130, draw
 
 | Cell | Function | Sites | Area (um2) | Kit cell | Kit area (um2) |
 |---|---|---|---|---|---|
-| `mw_mux2_1` | X = S ? A1 : A0 | 9 | 11.261 | `sky130_fd_sc_hd__mux2_1` | 11.2608 |
-| `mw_einvp_1` | Z = !A while TE is high | 4 | 5.005 | `sky130_fd_sc_hd__einvp_1` | 6.256 |
+| `mw_mux2_1` | X = S ? A1 : A0 | 9 | 11.2608 | `sky130_fd_sc_hd__mux2_1` | 11.2608 |
+| `mw_einvp_1` | Z = !A while TE is high | 4 | 5.0048 | `sky130_fd_sc_hd__einvp_1` | 6.256 |
 
 Our areas are the `area_um2` figures of the signoff run recorded in `reports/ci_budget.md`. The kit's areas are those of its Liberty.
 
