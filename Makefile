@@ -1,10 +1,9 @@
 # mosaic-warden: build every listed cell's views, then sign off
 
-CELLS := mw_mux2_1 mw_einvp_1
+CELLS := $(shell python3 -c 'import tomllib; print(*tomllib.load(open("signoff/mosaic.toml", "rb"))["library"]["cells"])')
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 MOSAIC := $(VENV)/bin/mosaic-warden
-JOBS ?= $(shell nproc)
 
 .PHONY: all views gds lef signoff test venv clean
 

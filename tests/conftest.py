@@ -1,4 +1,5 @@
 import os
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -6,7 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", ""))
 KIT_GDS = PDK_ROOT / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "gds" / "sky130_fd_sc_hd.gds"
-CELLS = ["mw_mux2_1", "mw_einvp_1"]
+CELLS = tomllib.loads((ROOT / "signoff" / "mosaic.toml").read_text())["library"]["cells"]
 
 
 @pytest.fixture(scope="session")

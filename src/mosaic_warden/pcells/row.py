@@ -86,11 +86,11 @@ def draw_tap(cell, kind, x1, y1, x2, y2):
     return ys
 
 
+# enclosure of each cut by the layers it joins
 CUTS = {
-    # cut: (layer below, layer above, enclosure on the long sides)
-    "licon": ("diff", "li1", "licon.diff_enclose_pair"),
-    "mcon": ("li1", "met1", "met1.enclose_mcon_pair"),
-    "via": ("met1", "met2", "met1.enclose_via_pair"),
+    "licon": "licon.diff_enclose_pair",
+    "mcon": "met1.enclose_mcon_pair",
+    "via": "met1.enclose_via_pair",
 }
 
 
@@ -98,7 +98,7 @@ def draw_contact_array(cell, cut, x1, y1, x2, y2, below=None, above=None):
     """A grid of licon, mcon or via cuts filling a box, with the layers it joins drawn over the box."""
     if cut not in CUTS:
         raise LayoutError(f"cut must be one of {', '.join(CUTS)}, not {cut!r}")
-    enclose = R[CUTS[cut][2]]
+    enclose = R[CUTS[cut]]
     size, space = R[f"{cut}.size"], R[f"{cut}.space"]
     for x in cut_positions(x1, x2, size, space, enclose):
         cut_column(cell, cut, x, y1, y2, enclose)
