@@ -82,8 +82,18 @@ def lef(cell, gds_path=None, out=None):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    if argv and argv[0] == "characterise":
+        from .characterise.run import main as characterise
+        return characterise(argv[1:])
+    if argv and argv[0] == "liberty":
+        from .characterise.library import main as liberty
+        return liberty(argv[1:])
+    if argv and argv[0] == "specify":
+        from .characterise.specify import main as specify
+        return specify(argv[1:])
     if len(argv) < 2 or argv[0] not in ("gds", "lef", "views"):
-        print("usage: mosaic-warden {gds|lef|views} CELL...", file=sys.stderr)
+        print("usage: mosaic-warden {gds|lef|views} CELL... | characterise CELL CORNER | liberty CORNER | specify CELL",
+              file=sys.stderr)
         return 2
     try:
         for cell in argv[1:]:

@@ -1,0 +1,15 @@
+# Side-by-side bench against the kit cells and the datasheets built on it
+
+DATASHEET_CORNER := tt_025C_1v80
+counterpart = $(shell python3 -c 'import tomllib; print(tomllib.load(open("cells/$(1)/cell.toml", "rb"))["counterpart"])')
+
+.PHONY: datasheets
+
+datasheets: $(CELLS:%=build/datasheets/%/datasheet.md)
+
+.SECONDEXPANSION:
+build/compare/%__$(DATASHEET_CORNER).json: build/extracted/%.spice build/extracted/$$(call counterpart,$$*).spice cells/%/cell.toml src/mosaic_warden/compare.py | venv
+	$(PYTHON) -m mosaic_warden.compare $* --corner $(DATASHEET_CORNER)
+
+build/datasheets/%/datasheet.md: build/compare/%__$(DATASHEET_CORNER).json build/lib/mosaic_warden__$(DATASHEET_CORNER).lib build/gds/%.gds cells/%/cell.toml src/mosaic_warden/datasheet.py | venv
+	$(PYTHON) -m mosaic_warden.datasheet $*

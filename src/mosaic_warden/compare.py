@@ -1,0 +1,539 @@
+"""Side-by-side bench: our cell and its kit counterpart, both extracted, in one ngspice run."""
+
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from dataclasses import dataclass
+from itertools import product
+from pathlib import Path
+
+from .build import BuildError, definition, root
+
+SLEW_NS = 0.1
+LOAD_FF = 5.0
+START_NS = 0.5
+WINDOW_NS = 4.0
+STOP_NS = START_NS + WINDOW_NS + 0.5
+MAX_STEP_PS = 2
+SETTLED = 0.02
+OPTIONS = "gmin=1e-15 abstol=1e-15 reltol=1e-4"
+SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
+DEFAULT_CORNER = "tt_025C_1v80"
+TIMEOUT_S = 1800
+
+# ngspice lines that void a run
+FAULTS = re.compile(r"^\s*(error|.*\baborted\b|.*timestep too small|.*singular matrix)", re.I)
+
+
+class CompareError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+@dataclass(frozen=True)
+class Case:
+    pin: str
+    output: str
+    kind: str
+    edge: str
+    input_edge: str
+    side: tuple
+
+    def state(self):
+        return " ".join(f"{pin}={value}" for pin, value in self.side)
+
+    def arc(self):
+        return (self.pin, self.output, self.kind, self.edge)
+
+
+# logic expressions of cell.toml and Liberty
+
+def expression(text, pins, where):
+    """Turn a Liberty-style function (! ' & * | + ^, parentheses) into a callable on a state."""
+    tokens = re.findall(r"[A-Za-z_][A-Za-z0-9_]*|[01]|[!'&*|+^()]|\S", text)
+    position = 0
+
+    def peek():
+        return tokens[position] if position < len(tokens) else None
+
+    def take():
+        nonlocal position
+        position += 1
+        return tokens[position - 1]
+
+    def fail(message):
+        raise CompareError(f"{where}: {message} in {text!r}")
+
+    def either():
+        node = product_term()
+        while peek() in ("|", "+", "^"):
+            operator, right = take(), product_term()
+            if operator == "^":
+                node = (lambda a, b: lambda s: a(s) != b(s))(node, right)
+            else:
+                node = (lambda a, b: lambda s: a(s) or b(s))(node, right)
+        return node
+
+    def product_term():
+        node = factor()
+        while peek() in ("&", "*") or (peek() is not None and peek() not in ("|", "+", "^", ")")):
+            if peek() in ("&", "*"):
+                take()
+            node = (lambda a, b: lambda s: a(s) and b(s))(node, factor())
+        return node
+
+    def factor():
+        token = peek()
+        if token is None:
+            fail("unexpected end")
+        take()
+        if token == "!":
+            inner = factor()
+            node = lambda s: not inner(s)
+        elif token == "(":
+            node = either()
+            if peek() != ")":
+                fail("missing ')'")
+            take()
+        elif token in ("0", "1"):
+            node = (lambda v: lambda s: v)(token == "1")
+        elif token in pins:
+            node = (lambda p: lambda s: bool(s[p]))(token)
+        elif re.fullmatch(r"[A-Za-z_]\w*", token):
+            fail(f"unknown pin {token}")
+        else:
+            fail(f"unexpected {token!r}")
+        while peek() == "'":
+            take()
+            node = (lambda a: lambda s: not a(s))(node)
+        return node
+
+    result = either()
+    if position != len(tokens):
+        fail(f"unexpected {tokens[position]!r}")
+    return result
+
+
+# what to simulate
+
+def cases(inputs, output, function, enable):
+    """Every edge of every arc: each side state and input edge that moves the output.
+
+    An enable arc is an input edge that turns the output on; the output then starts at the
+    rail opposite to the one it drives to. Edges that turn it off are not timed.
+    """
+    found = []
+    for pin in inputs:
+        others = [other for other in inputs if other != pin]
+        for values in product((0, 1), repeat=len(others)):
+            side = tuple(zip(others, values))
+            low, high = {**dict(side), pin: 0}, {**dict(side), pin: 1}
+            on_low, on_high = enable(low), enable(high)
+            if on_low and on_high:
+                if function(low) == function(high):
+                    continue
+                for after, input_edge in ((high, "rise"), (low, "fall")):
+                    edge = "rise" if function(after) else "fall"
+                    found.append(Case(pin, output, "combinational", edge, input_edge, side))
+            elif on_low != on_high:
+                after = high if on_high else low
+                edge = "rise" if function(after) else "fall"
+                found.append(Case(pin, output, "enable", edge, "rise" if on_high else "fall", side))
+    return found
+
+
+def slowest(measured):
+    """Per arc and output edge, the case with the longest delay; ties keep the first."""
+    picks = {}
+    for case, figures in measured:
+        key = case.arc()
+        if key not in picks or figures["delay_ps"] > picks[key][1]["delay_ps"]:
+            picks[key] = (case, figures)
+    return picks
+
+
+# inputs
+
+def corners(project):
+    """The [[corner]] tables of signoff/mosaic.toml and the files it includes, merged by name."""
+    path = project / "signoff" / "mosaic.toml"
+    tables, queue = {}, [path]
+    while queue:
+        current = queue.pop(0)
+        if not current.is_file():
+            raise CompareError(f"{current}: no such signoff configuration")
+        try:
+            data = tomllib.loads(current.read_text())
+        except tomllib.TOMLDecodeError as error:
+            raise CompareError(f"{current}: {error}") from error
+        for table in data.get("corner", []):
+            if "name" not in table:
+                raise CompareError(f"{current}: a [[corner]] without a name")
+            tables.setdefault(table["name"], {}).update(table)
+        include = data.get("include", [])
+        queue += [project / name for name in ([include] if isinstance(include, str) else include)]
+    found = {}
+    for name, table in tables.items():
+        try:
+            found[name] = Corner(name, table["process"], float(table["vdd"]), float(table["temp"]))
+        except (KeyError, TypeError, ValueError) as error:
+            raise CompareError(f"{path}: corner {name} has no usable {error}") from error
+    return found
+
+
+def subckt(path, name, ports):
+    """Check an extracted netlist; return its port order and its number of transistors."""
+    if not path.is_file():
+        raise CompareError(f"{path}: no such netlist; run signoff extract first")
+    lines = path.read_text().splitlines()
+    header, ends, elements, transistors = None, False, 0, 0
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        head = fields[0].lower()
+        if head == ".subckt":
+            if header is not None:
+                raise CompareError(f"{path}:{number}: a second .subckt")
+            header = fields[1:]
+            continue
+        if head == ".ends":
+            ends = True
+            continue
+        if header is None or ends:
+            raise CompareError(f"{path}:{number}: line outside the subckt: {line.strip()}")
+        if head[0] in "xm" and len(fields) >= 6 and all("=" in field for field in fields[6:]):
+            transistors += fields[5].startswith("sky130_fd_pr__")
+        elif head[0] in "cr" and len(fields) == 4 and number_like(fields[3]):
+            pass
+        elif head[0] == "s" and len(fields) in (6, 7) or head == ".model" and len(fields) >= 3:
+            pass
+        else:
+            raise CompareError(f"{path}:{number}: unreadable line: {line.strip()}")
+        elements += 1
+    if header is None or not ends:
+        raise CompareError(f"{path}: no complete .subckt {name}")
+    if header[0] != name:
+        raise CompareError(f"{path}: subckt is {header[0]}, expected {name}")
+    if sorted(header[1:]) != sorted(ports):
+        raise CompareError(f"{path}: ports {' '.join(header[1:])}, expected {' '.join(ports)}")
+    if elements == 0:
+        raise CompareError(f"{path}: {name} is empty")
+    return header[1:], transistors
+
+
+def number_like(text):
+    return re.fullmatch(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?[a-zA-Z]*", text) is not None
+
+
+# the deck
+
+def deck(cells, timed, states, corner, inputs, output, pdk):
+    """Every case and leakage state gets its own copy of the cell and its own VPWR and VPB
+    sources, so one op and one tran serve them all and each case's supply charge reads alone."""
+    vdd = corner.vdd
+    full_ns = SLEW_NS / 0.6
+    end_ns = START_NS + WINDOW_NS
+    lines = [f"* side-by-side bench, {corner.name}, slew {SLEW_NS} ns, load {LOAD_FF} fF",
+             f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice {corner.process}"]
+    lines += [f".include {netlist}" for _, netlist, _ in cells]
+    lines += [f".temp {corner.temp:g}", f".options {OPTIONS}", ""]
+    printed, measures = [], []
+
+    def instance(prefix, cell, order, levels, loaded):
+        nodes = {pin: f"{prefix}_{pin.lower()}" for pin in order}
+        nodes["VGND"] = nodes["VNB"] = "0"
+        for supply in ("VPWR", "VPB"):
+            lines.append(f"v{prefix}_{supply.lower()} {nodes[supply]} 0 {vdd:g}")
+        for pin in inputs:
+            lines.append(f"v{prefix}_{pin.lower()} {nodes[pin]} 0 {levels[pin]}")
+        if loaded:
+            lines.append(f"c{prefix}_load {nodes[output]} 0 {LOAD_FF:g}f")
+        lines.append(f"x{prefix} {' '.join(nodes[pin] for pin in order)} {cell}")
+        return nodes
+
+    # leakage states
+    for tag, (cell, _, order) in zip("ok", cells):
+        for index, state in enumerate(states):
+            prefix = f"{tag}l{index}"
+            instance(prefix, cell, order, {pin: f"{vdd * state[pin]:g}" for pin in inputs}, False)
+            printed += [f"i(v{prefix}_vpwr)", f"i(v{prefix}_vpb)"]
+
+    # edges
+    lines.append("")
+    for tag, (cell, _, order) in zip("ok", cells):
+        for index, case in enumerate(timed):
+            prefix = f"{tag}t{index}"
+            rising = case.input_edge == "rise"
+            start, stop = (0.0, vdd) if rising else (vdd, 0.0)
+            levels = {pin: f"{vdd * value:g}" for pin, value in case.side}
+            levels[case.pin] = (f"pwl(0 {start:g} {START_NS:g}n {start:g} "
+                                f"{START_NS + full_ns:.6g}n {stop:g})")
+            nodes = instance(prefix, cell, order, levels, True)
+            out, into = f"v({nodes[output]})", f"v({nodes[case.pin]})"
+            # a disabled output floats, so the initial op is told which rail it starts from
+            if case.kind == "enable":
+                lines.append(f".ic {out}={0 if case.edge == 'rise' else vdd:g}")
+            first, last = (0.2, 0.8) if case.edge == "rise" else (0.8, 0.2)
+            edge = case.edge
+            measures += [
+                f"meas tran {prefix}_delay trig {into} val={vdd / 2:g} {case.input_edge}=1 "
+                f"targ {out} val={vdd / 2:g} {edge}=last",
+                f"meas tran {prefix}_slew trig {out} val={vdd * first:g} {edge}=last "
+                f"targ {out} val={vdd * last:g} {edge}=last",
+                f"meas tran {prefix}_qpwr integ i(v{prefix}_vpwr) from={START_NS:g}n to={end_ns:g}n",
+                f"meas tran {prefix}_qpb integ i(v{prefix}_vpb) from={START_NS:g}n to={end_ns:g}n",
+                f"meas tran {prefix}_before find {out} at={START_NS:g}n",
+                f"meas tran {prefix}_after find {out} at={end_ns:g}n",
+            ]
+
+    lines += ["", ".control", "set num_threads=1", "op"]
+    lines += [f"print {name}" for name in printed]
+    lines.append(f"tran 1p {STOP_NS:g}n 0 {MAX_STEP_PS:g}p")
+    lines += measures
+    lines += [f"print {measure.split()[2]}" for measure in measures]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def simulate(text, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    path = folder / "deck.sp"
+    path.write_text(text)
+    log = folder / "ngspice.log"
+    try:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
+                                text=True, timeout=TIMEOUT_S,
+                                env={**os.environ, "OMP_NUM_THREADS": "1"})
+    except FileNotFoundError as error:
+        raise CompareError("ngspice is not on PATH") from error
+    except subprocess.TimeoutExpired as error:
+        raise CompareError(f"{path}: ngspice ran past {TIMEOUT_S} s") from error
+    log.write_text(result.stdout + result.stderr)
+    faults = [line for line in (result.stdout + result.stderr).splitlines() if FAULTS.match(line)]
+    if result.returncode != 0 or faults:
+        shown = "\n".join(faults[:5]) or f"exit code {result.returncode}"
+        raise CompareError(f"{path}: ngspice failed, see {log}:\n{shown}")
+    values = {}
+    for line in result.stdout.splitlines():
+        match = re.fullmatch(r"\s*(\S+)\s*=\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)\s*", line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    return values, log
+
+
+# figures
+
+def rounded(value):
+    return float(f"{value:.6g}")
+
+
+def figures(values, log, cells, timed, states, corner, output):
+    vdd = corner.vdd
+
+    def get(name):
+        if name not in values:
+            raise CompareError(f"{log}: measurement {name} failed or is missing")
+        return values[name]
+
+    leakage = {}
+    for tag, (cell, _, _) in zip("ok", cells):
+        for index, state in enumerate(states):
+            current = get(f"i(v{tag}l{index}_vpwr)") + get(f"i(v{tag}l{index}_vpb)")
+            leakage[cell, index] = -vdd * current
+
+    measured = {cell: [] for cell, _, _ in cells}
+    for tag, (cell, _, _) in zip("ok", cells):
+        for index, case in enumerate(timed):
+            prefix = f"{tag}t{index}"
+            high = case.edge == "rise"
+            before, after = get(f"{prefix}_before"), get(f"{prefix}_after")
+            if abs(before - (0 if high else vdd)) > SETTLED * vdd:
+                raise CompareError(f"{log}: {cell} {output} is at {before:.3g} V before the "
+                                   f"{case.pin} edge with {case.state() or 'no side inputs'}")
+            if abs(after - (vdd if high else 0)) > SETTLED * vdd:
+                raise CompareError(f"{log}: {cell} {output} is at {after:.3g} V at the end of the "
+                                   f"window after the {case.pin} edge with {case.state() or 'no side inputs'}")
+            # energy: supply charge over the window, less leakage and the load's share
+            final = {**dict(case.side), case.pin: int(case.input_edge == "rise")}
+            charge = -(get(f"{prefix}_qpwr") + get(f"{prefix}_qpb"))
+            energy = vdd * charge - leakage[cell, states.index(final)] * WINDOW_NS * 1e-9
+            if high:
+                energy -= LOAD_FF * 1e-15 * vdd ** 2
+            measured[cell].append((case, {
+                "delay_ps": rounded(get(f"{prefix}_delay") * 1e12),
+                "slew_ps": rounded(get(f"{prefix}_slew") * 1e12),
+                "energy_fj": rounded(energy * 1e15),
+            }))
+    return leakage, measured
+
+
+def states_of(inputs):
+    return [dict(zip(inputs, values)) for values in product((0, 1), repeat=len(inputs))]
+
+
+def command(cell, corner):
+    return f"python -m mosaic_warden.compare {cell} --corner {corner}"
+
+
+def definition_in(project, cell):
+    """The cell definition of another project root than the working one."""
+    old = os.environ.get("MOSAIC_ROOT")
+    os.environ["MOSAIC_ROOT"] = str(project)
+    try:
+        return definition(cell)
+    except BuildError as error:
+        raise CompareError(str(error)) from error
+    finally:
+        if old is None:
+            os.environ.pop("MOSAIC_ROOT")
+        else:
+            os.environ["MOSAIC_ROOT"] = old
+
+
+def run(cell, corner_name=DEFAULT_CORNER, project=None, out=None):
+    project = Path(project or root())
+    data = definition_in(project, cell)
+    where = project / "cells" / cell / "cell.toml"
+
+    known = corners(project)
+    if corner_name not in known:
+        raise CompareError(f"no corner {corner_name} in signoff/mosaic.toml (known: {', '.join(known)})")
+    corner = known[corner_name]
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise CompareError("PDK_ROOT is not set")
+
+    # pins and function
+    inputs = [pin for pin, direction in data["pins"].items() if direction == "input"]
+    outputs = [pin for pin, direction in data["pins"].items() if direction == "output"]
+    if len(outputs) != 1:
+        raise CompareError(f"{where}: the bench handles one output, found {len(outputs)}")
+    output = outputs[0]
+    table = data.get("outputs", {}).get(output, {})
+    if "function" not in table:
+        raise CompareError(f"{where}: no outputs.{output}.function")
+    function = expression(table["function"], inputs, where)
+    disabled = expression(table["three_state"], inputs, where) if "three_state" in table else None
+    enable = (lambda state: not disabled(state)) if disabled else (lambda state: True)
+
+    # netlists
+    ports = list(data["pins"]) + list(SUPPLIES)
+    cells, devices = [], {}
+    for name in (cell, data["counterpart"]):
+        netlist = project / "build" / "extracted" / f"{name}.spice"
+        order, devices[name] = subckt(netlist, name, ports)
+        cells.append((name, netlist.resolve(), order))
+
+    timed = cases(inputs, output, function, enable)
+    if not timed:
+        raise CompareError(f"{where}: the function of {output} has no arc")
+    states = states_of(inputs)
+    folder = Path(out or project / "build" / "compare") / "run" / f"{cell}__{corner.name}"
+    values, log = simulate(deck(cells, timed, states, corner, inputs, output, pdk), folder)
+    leakage, measured = figures(values, log, cells, timed, states, corner, output)
+
+    # result
+    names = [name for name, _, _ in cells]
+    picks = {name: slowest(measured[name]) for name in names}
+    arcs = []
+    for key in dict.fromkeys(case.arc() for case in timed):
+        pin, _, kind, edge = key
+        row = {"pin": pin, "output": output, "kind": kind, "edge": edge}
+        for name in names:
+            case, values_of = picks[name][key]
+            row[name] = {**values_of, "state": case.state(), "input_edge": case.input_edge}
+        row["cases"] = [
+            {"state": case.state(), "input_edge": case.input_edge,
+             **{name: dict(measured[name])[case] for name in names}}
+            for case in timed if case.arc() == key
+        ]
+        arcs.append(row)
+    return {
+        "generated_by": command(cell, corner.name),
+        "cell": cell,
+        "counterpart": data["counterpart"],
+        "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp},
+        "slew_ns": SLEW_NS,
+        "load_ff": LOAD_FF,
+        "window_ns": WINDOW_NS,
+        "options": OPTIONS,
+        "netlists": {name: f"build/extracted/{name}.spice" for name in names},
+        "devices": devices,
+        "arcs": arcs,
+        "leakage": [
+            {"state": " ".join(f"{pin}={value}" for pin, value in state.items()),
+             **{name: rounded(leakage[name, index] * 1e12) for name in names}}
+            for index, state in enumerate(states)
+        ],
+    }
+
+
+# output
+
+def table(result):
+    ours, kit = result["cell"], result["counterpart"]
+    corner = result["corner"]["name"]
+    lines = [f"# Generated by `{result['generated_by']}`",
+             f"{ours} beside {kit}, {corner}, input slew {result['slew_ns']:g} ns, "
+             f"load {result['load_ff']:g} fF",
+             "",
+             f"{'arc':<22}{'figure':<12}{ours:>14}{kit:>26}"]
+    for row in result["arcs"]:
+        label = f"{row['pin']} -> {row['output']} {row['edge']}"
+        if row["kind"] == "enable":
+            label += " (en)"
+        for key, unit in (("delay_ps", "delay ps"), ("slew_ps", "slew ps"), ("energy_fj", "energy fJ")):
+            lines.append(f"{label:<22}{unit:<12}{row[ours][key]:>14.4g}{row[kit][key]:>26.4g}")
+        lines.append(f"{'':<22}{'state':<12}{row[ours]['state']:>14}{row[kit]['state']:>26}")
+    lines += ["", f"{'leakage state':<22}{'pW':<12}{ours:>14}{kit:>26}"]
+    for row in result["leakage"]:
+        lines.append(f"{row['state']:<22}{'':<12}{row[ours]:>14.4g}{row[kit]:>26.4g}")
+    return "\n".join(lines) + "\n"
+
+
+def write(result, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    stem = f"{result['cell']}__{result['corner']['name']}"
+    first = json.dumps({"generated_by": result["generated_by"]})[:-1]
+    rest = json.dumps({key: value for key, value in result.items() if key != "generated_by"}, indent=1)
+    # the first line names the command, so the rest is dumped without its opening brace
+    text = first + ",\n" + rest[2:] + "\n"
+    (folder / f"{stem}.json").write_text(text)
+    (folder / f"{stem}.txt").write_text(table(result))
+    return folder / f"{stem}.json", folder / f"{stem}.txt"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m mosaic_warden.compare",
+                                     description="our cell beside its kit counterpart in one ngspice run")
+    parser.add_argument("cell")
+    parser.add_argument("--corner", default=DEFAULT_CORNER)
+    args = parser.parse_args(sys.argv[1:] if argv is None else argv)
+    began = time.monotonic()
+    try:
+        result = run(args.cell, args.corner)
+        paths = write(result, root() / "build" / "compare")
+    except CompareError as error:
+        print(f"compare: {error}", file=sys.stderr)
+        return 1
+    sys.stdout.write(paths[1].read_text())
+    print(f"wrote {paths[0]} and {paths[1]} in {time.monotonic() - began:.0f} s", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,318 @@
+"""One-page datasheet of a cell: function, pins, layout picture, size and the side-by-side table."""
+
+import argparse
+import json
+import math
+import os
+import struct
+import sys
+import zlib
+from pathlib import Path
+
+from .build import root
+from .characterise.liberty import LibertyError, parse
+from .compare import CompareError, definition_in
+
+CORNER = "tt_025C_1v80"
+OUR_LIBRARY = f"mosaic_warden__{CORNER}"
+KIT_LIBRARY = f"sky130_fd_sc_hd__{CORNER}"
+PICTURE = "layout.png"
+PICTURE_WIDTH = 800
+CAPACITANCE_UNITS = {"pf": 1000.0, "ff": 1.0}
+FIGURES = ("delay_ps", "slew_ps", "energy_fj")
+
+
+class DatasheetError(RuntimeError):
+    pass
+
+
+def command(cell):
+    return f"python -m mosaic_warden.datasheet {cell}"
+
+
+def sig3(value):
+    """Three significant figures, written without an exponent; below 0.001 (fJ, pW, ps) is 0."""
+    if abs(value) < 1e-3:
+        return "0"
+    decimals = 2 - math.floor(math.log10(abs(value)))
+    text = f"{round(value, decimals):.{max(decimals, 0)}f}"
+    # rounding can carry into a new digit (99.96 to 100.0)
+    if decimals > 0 and len(text.lstrip("-").replace(".", "").lstrip("0")) > 3:
+        return sig3(float(text))
+    return text
+
+
+def area_text(value):
+    return f"{value:.4f}".rstrip("0").rstrip(".")
+
+
+# inputs
+
+def liberty_cell(path, cell):
+    try:
+        library = parse(path)
+    except LibertyError as error:
+        raise DatasheetError(str(error)) from error
+    try:
+        group = library.one("cell", cell)
+    except LibertyError as error:
+        raise DatasheetError(f"{path}: {error}") from error
+    unit = library.attrs.get("capacitive_load_unit")
+    if not isinstance(unit, list) or len(unit) != 2 or unit[1].lower() not in CAPACITANCE_UNITS:
+        raise DatasheetError(f"{path}: no capacitive_load_unit in pf or ff")
+    try:
+        scale = float(unit[0]) * CAPACITANCE_UNITS[unit[1].lower()]
+        area = float(group.attrs["area"])
+    except (KeyError, ValueError) as error:
+        raise DatasheetError(f"{path}: cell {cell} has no readable area") from error
+    pins = {}
+    for pin in group.all("pin"):
+        if not pin.args:
+            raise DatasheetError(f"{path}: cell {cell} has a pin without a name")
+        text = pin.attrs.get("capacitance")
+        try:
+            pins[pin.args[0]] = (pin.attrs.get("direction"), None if text is None else float(text) * scale)
+        except ValueError as error:
+            raise DatasheetError(f"{path}: pin {pin.args[0]} of {cell} has capacitance {text!r}") from error
+    return area, pins
+
+
+def bench(path, cell, counterpart):
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no side-by-side result; run python -m mosaic_warden.compare {cell}")
+    try:
+        result = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise DatasheetError(f"{path}: {error}") from error
+
+    def number(value):
+        return isinstance(value, (int, float)) and not isinstance(value, bool)
+
+    try:
+        if result["cell"] != cell or result["counterpart"] != counterpart:
+            raise DatasheetError(f"{path}: holds {result['cell']} beside {result['counterpart']}, "
+                                 f"expected {cell} beside {counterpart}")
+        if result["corner"]["name"] != CORNER:
+            raise DatasheetError(f"{path}: corner {result['corner']['name']}, expected {CORNER}")
+        sound = all(number(result[key]) for key in ("slew_ns", "load_ff", "window_ns"))
+        sound &= all(isinstance(result["devices"][name], int) for name in (cell, counterpart))
+        sound &= bool(result["arcs"]) and bool(result["leakage"])
+        for row in result["arcs"]:
+            sound &= all(isinstance(row[key], str) for key in ("pin", "output", "kind", "edge"))
+            for name in (cell, counterpart):
+                sound &= all(number(row[name][key]) for key in FIGURES)
+                sound &= isinstance(row[name]["state"], str)
+        for row in result["leakage"]:
+            sound &= isinstance(row["state"], str) and number(row[cell]) and number(row[counterpart])
+    except (KeyError, TypeError) as error:
+        raise DatasheetError(f"{path}: not a side-by-side result, no {error}") from error
+    if not sound:
+        raise DatasheetError(f"{path}: not a side-by-side result, a figure is not a number")
+    return result
+
+
+# the layout picture
+
+def render(gds, out, lyp, note):
+    import klayout.lay as lay
+
+    if not gds.is_file():
+        raise DatasheetError(f"{gds}: no GDS; run make views")
+    if not lyp.is_file():
+        raise DatasheetError(f"{lyp}: no KLayout layer properties")
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    try:
+        view.load_layout(str(gds), True)
+    except RuntimeError as error:
+        raise DatasheetError(f"{gds}: KLayout cannot read it ({error})") from error
+    view.load_layer_props(str(lyp))
+    view.max_hier()
+    box = view.active_cellview().cell.dbbox()
+    if box.empty():
+        raise DatasheetError(f"{gds}: the top cell is empty")
+    box = box.enlarged(0.1, 0.1)
+    height = round(PICTURE_WIDTH * box.height() / box.width())
+    out.parent.mkdir(parents=True, exist_ok=True)
+    view.save_image_with_options(str(out), PICTURE_WIDTH, height, 0, 0, 0, box, False)
+
+    # a tEXt chunk after IHDR names the command, as the first line of a text file would
+    image = out.read_bytes()
+    if image[:8] != b"\x89PNG\r\n\x1a\n" or image[12:16] != b"IHDR":
+        raise DatasheetError(f"{out}: KLayout wrote no PNG")
+    body = b"tEXt" + b"Comment\0" + note.encode()
+    chunk = struct.pack(">I", len(body) - 4) + body + struct.pack(">I", zlib.crc32(body))
+    out.write_bytes(image[:33] + chunk + image[33:])
+    return out
+
+
+# worse figures
+
+def worse(rows, noun, among, unit, more, by):
+    """One sentence on the rows where ours is worse: (label, ours, kit) with figures as printed."""
+    bad = [(label, ours, kit) for label, ours, kit in rows if float(ours) > float(kit)]
+    if not bad:
+        return f"No {noun} of ours is {more} than the kit's."
+    if by == "ratio" and all(float(kit) > 0 for _, _, kit in bad):
+        label, ours, kit = max(bad, key=lambda row: float(row[1]) / float(row[2]))
+        ratio = float(ours) / float(kit)
+        margin = f"{round(100 * (ratio - 1))}%" if ratio < 2 else f"{sig3(ratio)} times"
+    else:
+        label, ours, kit = max(bad, key=lambda row: float(row[1]) - float(row[2]))
+        margin = f"{sig3(float(ours) - float(kit))} {unit}"
+    count = f"all {len(rows)}" if len(bad) == len(rows) else f"{len(bad)} of {len(rows)}"
+    return (f"Our {noun} is {more} than the kit's {among.format(count)}, by up to "
+            f"{margin} ({label}: {ours} {unit} against {kit} {unit}).")
+
+
+def larger(ours, kit):
+    if float(ours) > float(kit):
+        return f"Our cell is larger than the kit's, {ours} um2 against {kit} um2."
+    return "Our cell is no larger than the kit's."
+
+
+# the page
+
+def arc_label(row):
+    label = f"{row['pin']} → {row['output']} {row['edge']}"
+    return label + " (enable)" if row["kind"] == "enable" else label
+
+
+def page(cell, data, ours, kit, result):
+    counterpart = data["counterpart"]
+    our_area, our_pins = ours
+    kit_area, kit_pins = kit
+    run = (f"side-by-side bench, `python -m mosaic_warden.compare {cell}`, {CORNER}, "
+           f"slew {result['slew_ns']:g} ns, load {result['load_ff']:g} fF")
+    lines = [f"<!-- Generated by `{command(cell)}` -->", f"# {cell}", ""]
+
+    # function
+    outputs = data.get("outputs", {})
+    logic = [f"{pin} = {table['function']}" for pin, table in outputs.items() if "function" in table]
+    logic += [f"{pin} at high impedance while {table['three_state']} is true"
+              for pin, table in outputs.items() if "three_state" in table]
+    lines += [f"{cell} is a {data['function']}. Its logic is {', with '.join(logic)}. "
+              f"It stands in for `{counterpart}` in a {data['site']} row.", ""]
+    lines += [f"![Layout of {cell}]({PICTURE})", "",
+              f"The picture is `build/gds/{cell}.gds` as KLayout draws it with the sky130A layer "
+              "properties.", ""]
+
+    # pins
+    lines += ["## Pins", "", "| Pin | Direction | Capacitance (fF) | Kit capacitance (fF) |",
+              "|---|---|---|---|"]
+    capacitances = []
+    for pin, direction in data["pins"].items():
+        pair = [our_pins[pin][1], kit_pins.get(pin, (None, None))[1]]
+        pair = ["" if value is None else sig3(value) for value in pair]
+        if all(pair):
+            capacitances.append((pin, *pair))
+        lines.append(f"| {pin} | {direction} | {pair[0]} | {pair[1]} |")
+    lines += ["", f"Our capacitances are those of our Liberty at {CORNER} (library {OUR_LIBRARY}), and "
+              f"the kit's those of its own Liberty ({KIT_LIBRARY}), which was characterised by the "
+              "kit's makers and not by our bench. VPWR, VGND, VPB and VNB are the supply and body "
+              "pins, as in the kit.", ""]
+
+    # size
+    devices = result["devices"]
+    lines += ["## Size", "", f"| | {cell} | {counterpart} |", "|---|---|---|",
+              f"| Area (um2) | {area_text(our_area)} | {area_text(kit_area)} |",
+              f"| Transistors | {devices[cell]} | {devices[counterpart]} |", "",
+              f"The areas are the `area` of each cell in its library at {CORNER} ({OUR_LIBRARY} and "
+              f"{KIT_LIBRARY}). The transistors are counted in the netlists of "
+              f"`signoff extract signoff/mosaic.toml {cell} {counterpart}`.", ""]
+
+    # side by side
+    window = result["window_ns"]
+    lines += ["## Beside the kit cell", "",
+              f"Every figure in this section comes from the {run}. Both extracted netlists are "
+              "simulated in the same ngspice run with the same straight input ramp and load. Delay is "
+              "taken from input 50% to output 50%, and slew is the output's 20% to 80% time. Each arc "
+              "is timed in the side state that is slowest for that cell, given in the table. The "
+              "inputs are ideal ramps, so an input's capacitance does not slow the cell's own arcs "
+              "here. It slows the cell that drives it.", "",
+              f"Energy is what VPWR and VPB deliver in the {window:g} ns from the start of the input "
+              "ramp, less the leakage of the final state and, on a rising output, the load's C x VDD^2. "
+              "The input source's energy is not counted. Where an input drives an inner node through "
+              "a pass gate, that charge is not in the figure, and an energy can be negative.", "",
+              "| Arc | Side state | Delay (ps) | Kit delay (ps) | Slew (ps) | Kit slew (ps) "
+              "| Energy (fJ) | Kit energy (fJ) |",
+              "|---|---|---|---|---|---|---|---|"]
+    timing = {key: [] for key in FIGURES}
+    for row in result["arcs"]:
+        label = arc_label(row)
+        state = row[cell]["state"]
+        if row[counterpart]["state"] != state:
+            state += f" (kit: {row[counterpart]['state']})"
+        cells = []
+        for key in timing:
+            pair = sig3(row[cell][key]), sig3(row[counterpart][key])
+            timing[key].append((label, *pair))
+            cells += pair
+        lines.append(f"| {label} | {state or '–'} | {' | '.join(cells)} |")
+    lines += ["", "| Inputs | Leakage (pW) | Kit leakage (pW) |", "|---|---|---|"]
+    leakage = []
+    for row in result["leakage"]:
+        pair = sig3(row[cell]), sig3(row[counterpart])
+        leakage.append((row["state"], *pair))
+        lines.append(f"| {row['state']} | {pair[0]} | {pair[1]} |")
+
+    # where ours is worse
+    lines += ["", "## Where ours is worse", "",
+              "Figures are compared as printed above.", "",
+              "- " + worse(capacitances, "pin capacitance", "on {} pins", "fF", "higher", "ratio"),
+              "- " + worse(timing["delay_ps"], "delay", "on {} arc edges", "ps", "longer", "ratio"),
+              "- " + worse(timing["slew_ps"], "output slew", "on {} arc edges", "ps", "longer", "ratio"),
+              "- " + worse(timing["energy_fj"], "energy", "on {} arc edges", "fJ", "higher", "difference"),
+              "- " + worse(leakage, "leakage", "in {} input states", "pW", "higher", "ratio"),
+              "- " + larger(area_text(our_area), area_text(kit_area)),
+              ""]
+    return "\n".join(lines)
+
+
+def write(cell, project=None, liberty=None, kit_liberty=None, out=None):
+    project = Path(project or root())
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise DatasheetError("PDK_ROOT is not set")
+    try:
+        data = definition_in(project, cell)
+    except CompareError as error:
+        raise DatasheetError(str(error)) from error
+    counterpart = data["counterpart"]
+    liberty = Path(liberty or project / "build" / "lib" / f"{OUR_LIBRARY}.lib")
+    kit_liberty = Path(kit_liberty or Path(pdk) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
+                       / f"{KIT_LIBRARY}.lib")
+    out = Path(out or project / "build" / "datasheets" / cell)
+
+    result = bench(project / "build" / "compare" / f"{cell}__{CORNER}.json", cell, counterpart)
+    ours = liberty_cell(liberty, cell)
+    for pin, direction in data["pins"].items():
+        if pin not in ours[1]:
+            raise DatasheetError(f"{liberty}: no pin {pin} in {cell}")
+        if ours[1][pin][1] is None and direction == "input":
+            raise DatasheetError(f"{liberty}: input {pin} of {cell} has no capacitance")
+    kit = liberty_cell(kit_liberty, counterpart)
+    text = page(cell, data, ours, kit, result)
+    render(project / "build" / "gds" / f"{cell}.gds", out / PICTURE,
+           Path(pdk) / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp",
+           f"Generated by {command(cell)}")
+    (out / "datasheet.md").write_text(text)
+    return out / "datasheet.md"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m mosaic_warden.datasheet",
+                                     description="write build/datasheets/CELL/datasheet.md and its picture")
+    parser.add_argument("cell")
+    args = parser.parse_args(sys.argv[1:] if argv is None else argv)
+    try:
+        print(write(args.cell))
+    except DatasheetError as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
