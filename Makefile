@@ -8,7 +8,7 @@ MOSAIC := $(VENV)/bin/mosaic-warden
 
 .PHONY: all views gds lef extracted lib verilog signoff test venv clean
 
-all: views lib verilog datasheets
+all: views lib verilog datasheets block
 	signoff run signoff/mosaic.toml
 
 venv: $(VENV)/.installed
@@ -62,7 +62,8 @@ build/verilog/%.v: build/lib/mosaic_warden__tt_025C_1v80.lib cells/$$*/$$*.v | v
 signoff:
 	signoff run signoff/mosaic.toml
 
-test: venv
+# the second-deck tests compare the built Liberty with their own decks
+test: venv lib
 	$(PYTHON) -m pytest -q
 
 clean:

@@ -11,6 +11,7 @@ QUICK_NS = 0.05
 SETTLE_NS = 1.0
 SETTLE_NS_PER_PF = 100.0
 START_NS = 0.2
+LEAKAGE_GMIN = 1e-15
 
 
 class NetlistError(RuntimeError):
@@ -252,9 +253,12 @@ class Deck:
         from .logic import states
 
         cell = self.cell
-        # leakage of every input state, then pin capacitance
+        # leakage of every input state, then pin capacitance. At the default gmin of 1e-12 the
+        # simulator's own junction conductances carry more current than the devices leak.
+        self.lines.append(f"option gmin={LEAKAGE_GMIN:g}")
         for levels in states(cell.inputs):
             self.leakage_run(levels)
+        self.lines.append("option gmin=1e-12")
         for pin in cell.inputs:
             for side in states([name for name in cell.inputs if name != pin]):
                 self.capacitance_run(pin, side)

@@ -72,12 +72,11 @@ def simulate(cell_name, corner_name, netlist=None, folder=None):
     result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True, text=True)
     log = folder / "ngspice.log"
     log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise CharacterisationError(f"{deck_path}: ngspice exited {result.returncode}; see {log}")
     errors = [line for line in (result.stdout + result.stderr).splitlines()
               if re.search(r"error|could not|cannot", line, re.I) and "Error: measure" not in line]
-    if errors:
-        raise CharacterisationError(f"{deck_path}: ngspice reported {errors[0].strip()!r} ({netlist}); see {log}")
+    if result.returncode != 0 or errors:
+        said = f"reported {errors[0].strip()!r}" if errors else f"exited {result.returncode}"
+        raise CharacterisationError(f"{deck_path}: ngspice {said} on {netlist}; see {log}")
     measured = read_output(result.stdout, deck_path)
     return assemble(deck, measured, deck_path)
 

@@ -1,0 +1,96 @@
+Characterisation
+================
+
+Our Liberty comes from our own ngspice decks on the netlist that ``signoff extract`` writes
+(``build/extracted/CELL.spice``), with the kit's combined models, at the two corners of the
+specification. ``mosaic-warden characterise CELL CORNER`` writes one deck for the cell and
+corner into ``build/characterise/CORNER/CELL/`` and runs it in one ngspice process with one
+thread. The whole characterisation is in that deck's ``.control`` block, so the models are
+loaded once. ``mosaic-warden liberty CORNER`` then gathers the figures of every listed cell
+into ``build/lib/mosaic_warden__CORNER.lib``, and ``make lib`` does both for every cell and
+corner.
+
+Arcs
+----
+
+The arcs follow from the functions in ``cells/CELL/cell.toml``. For each output and input
+pin we take every state of the other inputs in which toggling the pin toggles the output.
+Such a state is a *side state*, and one transient run (a *unit*) moves the pin at t1 and
+back at t2, so one run gives both output edges. The timing sense is positive or negative
+when all side states agree and ``non_unate`` otherwise, as for the select pin of
+``mw_mux2_1``.
+
+An arc of the Liberty has no ``when``, so its delay must be that of the slowest side state.
+The deck first runs every contested unit at two table points, the least slew with the least
+load and the greatest slew with the greatest load. A unit is swept over the whole table when
+it is the slowest for some output edge at either point. For ``mw_mux2_1`` the two side
+states of each arc are within a few picoseconds of each other and the winner changes between
+the points, so all six units are swept, 162 transient runs at a corner. The table keeps, at
+each point, the slowest swept unit, and its slew and energy come from that same unit.
+
+Tables are 5 slews by 5 loads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Index
+     - Values
+   * - input slew (ns)
+     - 0.01, 0.04, 0.15, 0.5, 1.5
+   * - output load (pF)
+     - 0.0005, 0.002, 0.008, 0.025, 0.07
+
+Measurements
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - input edge
+     - a straight ramp between the rails, 20% to 80% in the slew, so the whole ramp lasts
+       the slew divided by 0.6
+   * - delay
+     - input 50% to output 50%
+   * - output slew
+     - the output's 20% to 80% time
+   * - internal energy
+     - VDD times the charge that VPWR and VPB deliver over the edge's window, less the
+       leakage of the state after the edge over that window, and on a rising output less
+       C_load x VDD^2. The input source's energy is not counted.
+   * - leakage
+     - VDD times the DC current of VPWR and VPB, in every input state, output unloaded
+   * - input capacitance
+     - the charge that the input's source delivers over a 0.05 ns ramp, divided by VDD,
+       the largest over the states of the other inputs
+   * - three-state capacitance
+     - the same at the output, driven by a ramp while the driver is off
+   * - enable delay
+     - as a delay, with the output held at the other rail until 50 ps before the enabling
+       edge
+   * - disable delay
+     - the output held at VDD/2 by an ideal source; from the disabling edge's 50% point
+       until the current that the cell drives into that source has fallen to a tenth of its
+       enabled value. The transition of a disable arc is 0, as in the kit.
+
+Each window runs for the ramp plus 1 ns plus 100 ns/pF of load, and the output must end it
+within 5% of VDD of its rail, else the characteriser stops. A measure that fails, an
+ngspice error, a missing port or a netlist without its ``.subckt`` also stop it, with the
+file named.
+
+Verilog timing
+--------------
+
+``mosaic-warden specify CELL`` puts a specify block into ``cells/CELL/CELL.v`` and writes
+the result to ``build/verilog/CELL.v``. Each path delay is the tt table entry at slew 0.04 ns
+and load 0.008 pF. A three-state path gives Verilog's six delays, with the enable arc for
+0-1, 1-0, z-1 and z-0 and the disable arc for 0-z and 1-z.
+
+Checks
+------
+
+Signoff's arcs check simulates our tables again at its own points, and its liberty check
+reads the files with OpenSTA and Yosys. It does not simulate the disable arcs. The figures it
+does not simulate at every state are compared once with a deck written apart from the
+characteriser in ``tests/test_second_deck.py``.

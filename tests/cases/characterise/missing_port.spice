@@ -1,0 +1,4 @@
+* a netlist without the output port
+.subckt mw_mux2_1 A0 A1 S VGND VNB VPB VPWR
+X0 A0 S VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends mw_mux2_1

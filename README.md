@@ -11,7 +11,7 @@ Our areas are the `area_um2` figures of the signoff run recorded in `reports/ci_
 
 ## Set-up
 
-The project needs the tools of this machine kind on PATH: Magic, Netgen, ngspice, KLayout, OpenROAD and `signoff`, with `PDK_ROOT` pointing at a folder that holds `sky130A`. `signoff` is the project's sign-off tool: it judges what the project builds and builds nothing. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+The project needs the tools of this machine kind on PATH: Magic, Netgen, ngspice, KLayout, OpenROAD, Yosys and `signoff`, with `PDK_ROOT` pointing at a folder that holds `sky130A` and `FLOW_HOME` at the OpenROAD flow scripts. `signoff` is the project's sign-off tool: it judges what the project builds and builds nothing. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 Python packages (klayout, pytest) are installed into `.venv` by the Makefile.
 
@@ -19,20 +19,33 @@ Python packages (klayout, pytest) are installed into `.venv` by the Makefile.
 
 | Command | What it does |
 |---|---|
-| `make` | builds every listed cell (GDS into `build/gds`, LEF into `build/lef`), then runs `signoff run signoff/mosaic.toml` |
-| `make test` | runs the tests with pytest |
+| `make` | builds every view of every listed cell and the routed block, then runs `signoff run signoff/mosaic.toml` |
+| `make test` | runs the tests with pytest, after building the Liberty that some of them read |
 
-Other targets are `make views` (GDS and LEF only) and `make clean`. The committed LEF files in `lef/` are copies of the built ones, and signoff's rebuilt check fails when they differ, so after a layout change copy `build/lef/CELL.lef` over `lef/CELL.lef`.
+The views can be built one kind at a time:
+
+| Target | Output |
+|---|---|
+| `make views` | GDS into `build/gds`, LEF into `build/lef` |
+| `make lib` | extracted netlists into `build/extracted`, Liberty of both corners into `build/lib` |
+| `make verilog` | the Verilog models with their specify blocks, into `build/verilog` |
+| `make datasheets` | the side-by-side bench against the kit cells and the datasheets, into `build/datasheets` |
+| `make block` | the routed block of `block/`, into `build/block` |
+
+Every generated view is written under `build/` and never over a committed file. The committed copies (`lef/`, `lib/`, the Verilog models and datasheets in `cells/CELL/`) are held equal to the built ones by signoff's rebuilt check, so after a change copy the built file over the committed one. `make clean` removes `build/`.
 
 ## Layout
 
 | Path | Contents |
 |---|---|
-| `cells/CELL/` | definition (`cell.toml`), schematic (`CELL.cdl`), layout script (`CELL.py`), Verilog model |
+| `cells/CELL/` | definition (`cell.toml`), schematic (`CELL.cdl`), layout script (`CELL.py`), Verilog model, datasheet |
+| `src/mosaic_warden/characterise/` | the characteriser, Liberty reader and writer, and the specify writer |
+| `src/mosaic_warden/compare.py`, `datasheet.py` | the side-by-side bench against the kit cells and the datasheet writer |
 | `src/mosaic_warden/tech.py` | SKY130 layers, rules, row bands and our row plan |
 | `src/mosaic_warden/pcells/` | PCells: MOS finger stack, poly contact, contact arrays, row frame with rails, taps |
 | `magic/lef.tcl` | Magic script that writes a cell's LEF |
-| `lef/` | committed LEF views and the `mw_dbl` site |
+| `lef/`, `lib/` | committed LEF and Liberty views, and the `mw_dbl` site |
+| `block/` | the routed block: structural netlist, constraints and flow configuration |
 | `signoff/` | `mosaic.toml`, the locked `mosaic.limits.toml` and the open items in `pending` |
 | `doc/` | design notes and the design review table |
 | `reports/` | short committed reports |
