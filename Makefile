@@ -25,7 +25,7 @@ gds: $(CELLS:%=build/gds/%.gds)
 lef: $(CELLS:%=build/lef/%.lef)
 
 .SECONDEXPANSION:
-build/gds/%.gds: cells/$$*/$$*.py cells/$$*/cell.toml $$(wildcard src/mosaic_warden/*.py src/mosaic_warden/pcells/*.py) | venv
+build/gds/%.gds: cells/$$*/$$*.py cells/$$*/cell.toml src/mosaic_warden/tech.py src/mosaic_warden/build.py $$(wildcard src/mosaic_warden/pcells/*.py) | venv
 	$(MOSAIC) gds $*
 
 build/lef/%.lef: build/gds/%.gds magic/lef.tcl | venv

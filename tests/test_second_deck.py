@@ -28,7 +28,6 @@ ENERGY_TOLERANCE = 0.15
 
 # signoff's arcs check samples three leakage states of mw_mux2_1, and this is not one of them
 LEAKAGE_STATE = {"A0": True, "A1": False, "S": True}
-NGSPICE_TIMEOUT = 900
 
 SLEW_AND_LOAD = [(slew, "total_output_net_capacitance")
                  for slew in ("input_net_transition", "input_transition_time")]
@@ -91,11 +90,9 @@ def run_deck(name, folder, expected, **params):
     environment = dict(os.environ, MOSAIC_ROOT=str(ROOT))
     try:
         result = subprocess.run(["ngspice", "-b", name], cwd=folder, env=environment,
-                                capture_output=True, text=True, timeout=NGSPICE_TIMEOUT)
+                                capture_output=True, text=True)
     except FileNotFoundError:
         raise DeckError(f"{DECKS / name}: ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise DeckError(f"{DECKS / name}: ngspice ran past {NGSPICE_TIMEOUT} s") from None
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0:

@@ -69,7 +69,7 @@ def lef(cell, gds_path=None, out=None):
     command = ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script),
                cell, str(gds_path.resolve()), str(raw.resolve()), data["site"]]
     result = subprocess.run(command, cwd=out.parent, env={**os.environ, "PORTS": " ".join(ports)},
-                            capture_output=True, text=True, timeout=300)
+                            capture_output=True, text=True)
     if result.returncode != 0 or not raw.is_file():
         raise BuildError(f"magic lef write failed for {cell}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
     text = raw.read_text()

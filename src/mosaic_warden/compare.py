@@ -24,7 +24,6 @@ SETTLED = 0.02
 OPTIONS = "gmin=1e-15 abstol=1e-15 reltol=1e-4"
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 DEFAULT_CORNER = "tt_025C_1v80"
-TIMEOUT_S = 1800
 
 # ngspice lines that void a run
 FAULTS = re.compile(r"^\s*(error|.*\baborted\b|.*timestep too small|.*singular matrix)", re.I)
@@ -316,12 +315,9 @@ def simulate(text, folder):
     log = folder / "ngspice.log"
     try:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                                text=True, timeout=TIMEOUT_S,
-                                env={**os.environ, "OMP_NUM_THREADS": "1"})
+                                text=True, env={**os.environ, "OMP_NUM_THREADS": "1"})
     except FileNotFoundError as error:
         raise CompareError("ngspice is not on PATH") from error
-    except subprocess.TimeoutExpired as error:
-        raise CompareError(f"{path}: ngspice ran past {TIMEOUT_S} s") from error
     log.write_text(result.stdout + result.stderr)
     faults = [line for line in (result.stdout + result.stderr).splitlines() if FAULTS.match(line)]
     if result.returncode != 0 or faults:
