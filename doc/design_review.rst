@@ -61,13 +61,21 @@ its findings. They were not run again here.
        65 minutes on 2 cores.
      - One ngspice process per cell and corner, the slowest side state found at two table
        points before one full sweep, 3 x 3 constraint tables seeded from their neighbours.
-     - Open as ``release:view:liberty`` and ``mosaic:liberty``.
+     - ``mosaic-warden characterise`` runs one ngspice process per cell and corner and finds
+       the slowest side state at two table points (``doc/characterisation.rst``). The CI stage
+       ``lib`` times it on 2 cores in ``reports/ci_budget.md``. The 3 x 3 constraint tables
+       come with the latches and stay open as ``release:cell:mw_dicelatch_1``.
    * - R5
      - high
      - Yosys refuses the shared tri-state bus (``check -assert``) and ``opt_clean -purge``
        deletes the double-height tap and fill, so the routed check could never see every cell.
      - The mapped netlist goes to the flow as ``SYNTH_NETLIST_FILES``, which skips Yosys.
-     - Open as ``release:block:register_file`` and ``mosaic:routed``.
+     - ``block/readout.v`` goes to the flow as ``SYNTH_NETLIST_FILES``. Its four
+       ``mw_einvp_1`` share the net ``bus_n``, and the later steps accepted it: the block is
+       routed in every CI run and signoff's ``routed`` check passes on it, with
+       ``tests/test_block.py`` reading every bit back over the bus in Icarus. The
+       double-height tap and fill are not built yet, so their part stays open as
+       ``release:block:register_file``.
    * - R6
      - medium
      - Abutment by side-zone classes does not reduce the work: sky130_fd_sc_hd has 393 left
@@ -105,8 +113,9 @@ its findings. They were not run again here.
        committed files, so a stale commit would pass.
      - Built views go under ``build/`` only. ``[[rebuilt]]`` compares ``build/lef`` with
        ``lef/``, and a committed LEF says in its first line which command made it.
-     - Signoff's ``rebuilt`` check on both LEF views, in every CI run. Liberty, Verilog and
-       datasheets join it when they are built.
+     - Signoff's ``rebuilt`` check in every CI run, on the LEF views, both Liberty files, the
+       Verilog models with their specify blocks, and the datasheets with their layout
+       pictures. Each is written under ``build/`` and compared with its committed copy.
 
 Second review
 -------------

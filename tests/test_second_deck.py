@@ -19,12 +19,16 @@ NETLISTS = [ROOT / "build" / "extracted" / f"{cell}.spice" for cell in ("mw_mux2
 # leakage follow a definition that leaves the ramp and the solver settings to the writer. Energy
 # depends most on where the window ends, so it gets the widest band. Each test also checks that
 # the other edge's entry, or another state's, misses our figure by more than the tolerance, so a
-# swap would be caught. The three-state test cannot, and says why.
+# swap would be caught. The three-state capacitance test cannot, and says why.
 DELAY_TOLERANCE = 0.05
 SLEW_TOLERANCE = 0.05
 CAPACITANCE_TOLERANCE = 0.10
 LEAKAGE_TOLERANCE = 0.10
 ENERGY_TOLERANCE = 0.15
+
+# A disable delay can be near 10 ps, where 5% is under one time step, so a 2 ps floor applies.
+DISABLE_TOLERANCE = 0.05
+DISABLE_FLOOR = 2e-12
 
 # signoff's arcs check samples three leakage states of mw_mux2_1, and this is not one of them
 LEAKAGE_STATE = {"A0": True, "A1": False, "S": True}
@@ -116,19 +120,24 @@ def least(figures):
     return name, figures[name]
 
 
-def agrees(what, table, simulated, tolerance, unit):
+def band(tolerance, floor, unit):
+    return f"{tolerance:.0%} or {floor:.3g} {unit}" if floor else f"{tolerance:.0%}"
+
+
+def agrees(what, table, simulated, tolerance, unit, floor=0.0):
+    """Within tolerance of our figure, or within floor (in the same unit) when that is wider."""
     error = relative_error(table, simulated)
-    assert error <= tolerance, (
+    assert error <= tolerance or abs(table - simulated) <= floor, (
         f"{what}: Liberty {table:.5g} {unit}, ngspice {simulated:.5g} {unit}, "
-        f"{error:.1%} apart, tolerance {tolerance:.0%}")
+        f"{error:.1%} apart, tolerance {band(tolerance, floor, unit)}")
 
 
-def stands_apart(what, table, simulated, tolerance, unit):
+def stands_apart(what, table, simulated, tolerance, unit, floor=0.0):
     """The other edge's or state's table value must miss our figure, or a swap would pass."""
     error = relative_error(table, simulated)
-    assert error > tolerance, (
-        f"{what}: Liberty {table:.5g} {unit} is within {tolerance:.0%} of our {simulated:.5g} {unit}, "
-        "so this test cannot tell the two apart")
+    assert error > tolerance and abs(table - simulated) > floor, (
+        f"{what}: Liberty {table:.5g} {unit} is within {band(tolerance, floor, unit)} of our "
+        f"{simulated:.5g} {unit}, so this test cannot tell the two apart")
 
 
 # Liberty
@@ -258,13 +267,13 @@ def applies(group, states, source):
     return when is None or all(holds(when, state, source) for state in states)
 
 
-def arc(output, kind, related, states, source=LIBERTY):
+def arc(output, kind, related, states, source=LIBERTY, timing_type="combinational"):
     """The one timing or internal_power group from related that covers every given side state."""
     groups = [group for group in output.all(kind)
               if group.attrs.get("related_pin") == related
-              and group.attrs.get("timing_type", "combinational") == "combinational"
+              and group.attrs.get("timing_type", "combinational") == timing_type
               and applies(group, states, source)]
-    return only(groups, f"{kind} from {related} to {output.args[0]}", source)
+    return only(groups, f"{kind} {timing_type} from {related} to {output.args[0]}", source)
 
 
 def template(library, name, source):
@@ -294,6 +303,25 @@ def table(library, group, kind, source=LIBERTY):
     if len(values) != len(indexes[0]) or any(len(row) != len(indexes[1]) for row in values):
         raise DeckError(f"{source}: {kind} values do not fit its {len(indexes[0])} x {len(indexes[1])} index")
     return indexes[0], indexes[1], values
+
+
+def slew_table(library, group, kind, source=LIBERTY):
+    """index_1 (input slew) and values of a table over input slew alone, such as a disable delay."""
+    found = only(group.all(kind), kind, source)
+    shape = template(library, found.args[0], source) if found.args else None
+    if shape is not None:
+        variables = (shape.attrs.get("variable_1"), shape.attrs.get("variable_2"))
+        if variables[0] not in ("input_net_transition", "input_transition_time") or variables[1]:
+            raise DeckError(f"{source}: template {shape.args[0]} has variables {variables}, "
+                            "an input slew alone expected")
+    holder = found if "index_1" in found.attrs else shape
+    if holder is None or "index_1" not in holder.attrs:
+        raise DeckError(f"{source}: {kind} has no index_1")
+    index = holder.numbers("index_1")[0]
+    values = found.numbers("values")
+    if len(values) != 1 or len(values[0]) != len(index):
+        raise DeckError(f"{source}: {kind} values do not fit its {len(index)}-entry index")
+    return index, values[0]
 
 
 def middle(index):
@@ -358,6 +386,29 @@ def test_other_edge_just_inside_the_tolerance_fails():
     stands_apart("cell_rise", 1.0501, 1.0, DELAY_TOLERANCE, "ns")
     with pytest.raises(AssertionError, match="cannot tell the two apart"):
         stands_apart("cell_rise", 1.0499, 1.0, DELAY_TOLERANCE, "ns")
+
+
+def test_floor_widens_a_small_figure_only():
+    floor = 2.0
+    agrees("disable", 11.999, 10.0, DISABLE_TOLERANCE, "ps", floor)
+    agrees("disable", 8.001, 10.0, DISABLE_TOLERANCE, "ps", floor)
+    for table in (12.001, 7.999):
+        with pytest.raises(AssertionError, match="tolerance 5% or 2 ps"):
+            agrees("disable", table, 10.0, DISABLE_TOLERANCE, "ps", floor)
+
+    # at 100 ps the 5% band is the wider one
+    agrees("disable", 104.99, 100.0, DISABLE_TOLERANCE, "ps", floor)
+    with pytest.raises(AssertionError, match="5.0% apart"):
+        agrees("disable", 105.01, 100.0, DISABLE_TOLERANCE, "ps", floor)
+
+
+def test_other_edge_just_inside_the_floor_fails():
+    stands_apart("cell_fall", 12.001, 10.0, DISABLE_TOLERANCE, "ps", 2.0)
+    stands_apart("cell_fall", 7.999, 10.0, DISABLE_TOLERANCE, "ps", 2.0)
+    with pytest.raises(AssertionError, match="within 5% or 2 ps of our 10 ps"):
+        stands_apart("cell_fall", 11.999, 10.0, DISABLE_TOLERANCE, "ps", 2.0)
+    with pytest.raises(AssertionError, match="within 5% or 2 ps of our 10 ps"):
+        stands_apart("cell_fall", 8.001, 10.0, DISABLE_TOLERANCE, "ps", 2.0)
 
 
 def test_factor_of_two_fails_every_tolerance():
@@ -446,6 +497,49 @@ def test_table_reads_its_template_and_rejects_a_bad_shape(tmp_path):
         table(parsed, timing, "fall_transition", path)
 
 
+def test_slew_table_reads_a_disable_table_and_rejects_a_bad_shape(tmp_path):
+    from mosaic_warden.characterise import liberty
+
+    text = """library (x) {
+  lu_table_template (disable_3) {
+    variable_1 : input_net_transition;
+    index_1 ("0.01, 0.1, 1");
+  }
+  lu_table_template (delay_2x2) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.1");
+    index_2 ("0.001, 0.01");
+  }
+  cell (c) {
+    pin (Z) {
+      timing () {
+        related_pin : "TE";
+        timing_type : three_state_disable;
+        cell_rise (disable_3) { values ("1, 2, 3"); }
+        cell_fall (disable_3) { index_1 ("0.02, 0.2"); values ("4, 5"); }
+        rise_transition (disable_3) { values ("1, 2"); }
+        fall_transition (delay_2x2) { values ("1, 2", "3, 4"); }
+      }
+    }
+  }
+}
+"""
+    path = tmp_path / "x.lib"
+    path.write_text(text)
+    parsed = liberty.parse(path)
+    output = pin(cell(parsed, "c", path), "Z", path)
+    timing = arc(output, "timing", "TE", [{}], path, "three_state_disable")
+    assert slew_table(parsed, timing, "cell_rise", path) == ([0.01, 0.1, 1.0], [1.0, 2.0, 3.0])
+    assert slew_table(parsed, timing, "cell_fall", path) == ([0.02, 0.2], [4.0, 5.0])
+    with pytest.raises(DeckError, match=r"x\.lib: rise_transition values do not fit its 3-entry index"):
+        slew_table(parsed, timing, "rise_transition", path)
+    with pytest.raises(DeckError, match=r"x\.lib: template delay_2x2 has variables"):
+        slew_table(parsed, timing, "fall_transition", path)
+    with pytest.raises(DeckError, match=r"x\.lib: 0 groups for timing combinational from TE to Z"):
+        arc(output, "timing", "TE", [{}], path)
+
+
 def test_missing_liberty_names_the_file(tmp_path):
     from mosaic_warden.characterise import liberty
 
@@ -490,6 +584,36 @@ def test_slew_einvp_a_to_z_rise_transition(library, extracted, tmp_path):
     agrees(f"rise_transition of {where}", values[row][column], simulated, SLEW_TOLERANCE, "ns")
     falling = table(library, timing, "fall_transition")[2][row][column]
     stands_apart(f"fall_transition of {where}", falling, simulated, SLEW_TOLERANCE, "ns")
+
+
+def test_three_state_disable_einvp_te_to_z(library, extracted, tmp_path):
+    scales = units(library)
+    output = pin(cell(library, "mw_einvp_1"), "Z")
+    timing = arc(output, "timing", "TE", [{"A": False}, {"A": True}],
+                 timing_type="three_state_disable")
+    slews, rising = slew_table(library, timing, "cell_rise")
+    fall_slews, falling = slew_table(library, timing, "cell_fall")
+    if fall_slews != slews:
+        raise DeckError(f"{LIBERTY}: cell_rise and cell_fall of the mw_einvp_1 disable arc "
+                        "have different slews")
+    row = middle(slews)
+    figures = run_deck("einvp_disable.sp", tmp_path, ["cell_rise", "cell_fall"],
+                       slew=slews[row] * scales["time"])
+
+    floor = DISABLE_FLOOR / scales["time"]
+    where = f"mw_einvp_1 TE to Z disable at {slews[row]} ns"
+    tables = {"cell_rise": rising[row], "cell_fall": falling[row]}
+    for kind, other in (("cell_rise", "cell_fall"), ("cell_fall", "cell_rise")):
+        simulated = figures[kind] / scales["time"]
+        agrees(f"{kind} of {where}", tables[kind], simulated, DISABLE_TOLERANCE, "ns", floor)
+        stands_apart(f"{other} of {where}", tables[other], simulated, DISABLE_TOLERANCE, "ns",
+                     floor)
+
+        # a table off by a factor of 2 either way
+        for factor in (2.0, 0.5):
+            with pytest.raises(AssertionError):
+                agrees(f"{factor} x {kind} of {where}", factor * simulated, simulated,
+                       DISABLE_TOLERANCE, "ns", floor)
 
 
 def slowest_slew(library, group):
