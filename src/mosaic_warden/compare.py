@@ -13,6 +13,7 @@ from itertools import product
 from pathlib import Path
 
 from .build import BuildError, definition, root
+from .characterise.logic import Function, FunctionError
 
 SLEW_NS = 0.1
 LOAD_FF = 5.0
@@ -60,69 +61,15 @@ class Case:
 # logic expressions of cell.toml and Liberty
 
 def expression(text, pins, where):
-    """Turn a Liberty-style function (! ' & * | + ^, parentheses) into a callable on a state."""
-    tokens = re.findall(r"[A-Za-z_][A-Za-z0-9_]*|[01]|[!'&*|+^()]|\S", text)
-    position = 0
-
-    def peek():
-        return tokens[position] if position < len(tokens) else None
-
-    def take():
-        nonlocal position
-        position += 1
-        return tokens[position - 1]
-
-    def fail(message):
-        raise CompareError(f"{where}: {message} in {text!r}")
-
-    def either():
-        node = product_term()
-        while peek() in ("|", "+", "^"):
-            operator, right = take(), product_term()
-            if operator == "^":
-                node = (lambda a, b: lambda s: a(s) != b(s))(node, right)
-            else:
-                node = (lambda a, b: lambda s: a(s) or b(s))(node, right)
-        return node
-
-    def product_term():
-        node = factor()
-        while peek() in ("&", "*") or (peek() is not None and peek() not in ("|", "+", "^", ")")):
-            if peek() in ("&", "*"):
-                take()
-            node = (lambda a, b: lambda s: a(s) and b(s))(node, factor())
-        return node
-
-    def factor():
-        token = peek()
-        if token is None:
-            fail("unexpected end")
-        take()
-        if token == "!":
-            inner = factor()
-            node = lambda s: not inner(s)
-        elif token == "(":
-            node = either()
-            if peek() != ")":
-                fail("missing ')'")
-            take()
-        elif token in ("0", "1"):
-            node = (lambda v: lambda s: v)(token == "1")
-        elif token in pins:
-            node = (lambda p: lambda s: bool(s[p]))(token)
-        elif re.fullmatch(r"[A-Za-z_]\w*", token):
-            fail(f"unknown pin {token}")
-        else:
-            fail(f"unexpected {token!r}")
-        while peek() == "'":
-            take()
-            node = (lambda a: lambda s: not a(s))(node)
-        return node
-
-    result = either()
-    if position != len(tokens):
-        fail(f"unexpected {tokens[position]!r}")
-    return result
+    """A Liberty-style function of cell.toml as a callable on a state, over the given pins only."""
+    try:
+        function = Function(text)
+    except FunctionError as error:
+        raise CompareError(f"{where}: {error}") from None
+    unknown = [name for name in function.names if name not in pins]
+    if unknown:
+        raise CompareError(f"{where}: unknown pin {unknown[0]} in {text!r}")
+    return lambda state: bool(function(state))
 
 
 # what to simulate

@@ -259,7 +259,8 @@ def page(cell, data, ours, kit, result):
 
     # where ours is worse
     lines += ["", "## Where ours is worse", "",
-              "Figures are compared as printed above.", "",
+              f"Figures are compared as printed above: the capacitances from the two Liberty files, "
+              f"and the rest from the {run}.", "",
               "- " + worse(capacitances, "pin capacitance", "on {} pins", "fF", "higher", "ratio"),
               "- " + worse(timing["delay_ps"], "delay", "on {} arc edges", "ps", "longer", "ratio"),
               "- " + worse(timing["slew_ps"], "output slew", "on {} arc edges", "ps", "longer", "ratio"),

@@ -74,6 +74,8 @@ class Function:
             node = ("name", value)
         elif kind == "const":
             node = ("const", value)
+        elif kind is None:
+            raise FunctionError(f"unexpected end of {self.text!r}")
         else:
             raise FunctionError(f"unexpected {value!r} in {self.text!r}")
         while self._peek() == ("op", "'"):

@@ -48,7 +48,7 @@ Energy is what VPWR and VPB deliver in the 4 ns from the start of the input ramp
 
 ## Where ours is worse
 
-Figures are compared as printed above.
+Figures are compared as printed above: the capacitances from the two Liberty files, and the rest from the side-by-side bench, `python -m mosaic_warden.compare mw_einvp_1`, tt_025C_1v80, slew 0.1 ns, load 5 fF.
 
 - Our pin capacitance is higher than the kit's on 1 of 3 pins, by up to 2% (TE: 2.57 fF against 2.52 fF).
 - Our delay is longer than the kit's on all 4 arc edges, by up to 46% (A → Z rise: 226 ps against 155 ps).

@@ -55,7 +55,7 @@ Energy is what VPWR and VPB deliver in the 4 ns from the start of the input ramp
 
 ## Where ours is worse
 
-Figures are compared as printed above.
+Figures are compared as printed above: the capacitances from the two Liberty files, and the rest from the side-by-side bench, `python -m mosaic_warden.compare mw_mux2_1`, tt_025C_1v80, slew 0.1 ns, load 5 fF.
 
 - Our pin capacitance is higher than the kit's on all 3 pins, by up to 3.15 times (A0: 4.91 fF against 1.56 fF).
 - Our delay is longer than the kit's on 2 of 6 arc edges, by up to 19% (A1 → X rise: 203 ps against 171 ps).
