@@ -5,6 +5,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .logic import states
 from .plan import FALL, LOADS_PF, RISE, SLEWS_NS, Cell, other
 
 QUICK_NS = 0.05
@@ -250,8 +251,6 @@ class Deck:
                 for edge, candidates in arc.candidates.items() if len(candidates) > 1]
 
     def build(self):
-        from .logic import states
-
         cell = self.cell
         # leakage of every input state, then pin capacitance. At the default gmin of 1e-12 the
         # simulator's own junction conductances carry more current than the devices leak.
@@ -322,8 +321,9 @@ class Deck:
             name = output.lower()
             lines += [f"vdrv_{name} drv_{name} 0 pulse(0 0 0 1p 1p 1u 2u)",
                       f"vsw_{name} sw_{name} 0 pulse(0 0 0 1p 1p 1u 2u)",
-                      f"s_{name} {output} drv_{name} sw_{name} 0 switch",
-                      ".model switch sw vt=0.5 vh=0.1 ron=1 roff=1e15"]
+                      f"s_{name} {output} drv_{name} sw_{name} 0 switch"]
+        if cell.three_state:
+            lines.append(".model switch sw vt=0.5 vh=0.1 ron=1 roff=1e15")
         lines.append(f"xdut {' '.join(self.ports)} {cell.name}")
         save = sorted({f"v({pin})" for pin in cell.inputs + cell.outputs}
                       | {f"i(vin_{pin.lower()})" for pin in cell.inputs}
