@@ -3,7 +3,6 @@
 import json
 import re
 import subprocess
-import tomllib
 from pathlib import Path
 
 from ..build import root
@@ -20,13 +19,17 @@ class CharacterisationError(RuntimeError):
 
 
 def corners():
-    path = root() / "signoff" / "mosaic.limits.toml"
-    if not path.is_file():
-        raise CharacterisationError(f"{path}: the specification with the corners is missing")
-    found = {corner["name"]: corner for corner in tomllib.loads(path.read_text()).get("corner", [])}
+    """{name: corner} of the signoff configuration and the specification it includes."""
+    from ..compare import CompareError, corners as configured
+
+    try:
+        found = configured(root())
+    except CompareError as error:
+        raise CharacterisationError(str(error)) from None
     if not found:
-        raise CharacterisationError(f"{path}: no [[corner]]")
-    return found
+        raise CharacterisationError(f"{root() / 'signoff' / 'mosaic.toml'}: no [[corner]]")
+    return {name: {"name": name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp}
+            for name, corner in found.items()}
 
 
 def slowest(values):
