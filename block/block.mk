@@ -1,7 +1,7 @@
 # make block: place and route the read-out block with OpenROAD flow scripts
 
 BLOCK_LIB := build/lib/mosaic_warden__tt_025C_1v80.lib
-BLOCK_CELLS := mw_mux2_1 mw_einvp_1
+BLOCK_CELLS := mw_mux2_1 mw_einvp_1 mw_inv_1 mw_dicelatch_1
 BLOCK_DIR := build/block
 
 BLOCK_INPUTS = $(wildcard block/*.v block/*.sdc block/*.tcl) block/config.mk \

@@ -8,12 +8,15 @@ export PLATFORM_DIR = build/block/platform/sky130hd
 export SYNTH_NETLIST_FILES = block/readout.v
 export SDC_FILE = block/readout.sdc
 
-export ADDITIONAL_LEFS = lef/mw_mux2_1.lef lef/mw_einvp_1.lef
+export ADDITIONAL_LEFS = lef/mw_mux2_1.lef lef/mw_einvp_1.lef lef/mw_inv_1.lef lef/mw_dicelatch_1.lef
 export ADDITIONAL_LIBS = $(BLOCK_LIB)
-export ADDITIONAL_GDS = build/gds/mw_mux2_1.gds build/gds/mw_einvp_1.gds
+export ADDITIONAL_GDS = build/gds/mw_mux2_1.gds build/gds/mw_einvp_1.gds build/gds/mw_inv_1.gds build/gds/mw_dicelatch_1.gds
 
-# keep our cells and the shared bus out of the resizer's hands
+# keep our cells and the shared bus out of the resizer's hands, but let CTS reach the latches
 export POST_SYNTH_TCL = block/preserve.tcl
+export PRE_CTS_TCL = block/cts_release.tcl
+export POST_CTS_TCL = block/cts_keep.tcl
+export DONT_USE_CELLS = sky130_fd_sc_hd__dlxtp_1
 
 export CORE_UTILIZATION = 30
 export CORE_ASPECT_RATIO = 1

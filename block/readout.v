@@ -1,11 +1,12 @@
 // Read-out block: eight bits loaded serially, read one at a time over a shared tri-state bus
-module readout (clk, shift, din, sel, addr, dout);
+module readout (clk, shift, din, sel, addr, dout, status);
   input clk;
   input shift;
   input din;
   input sel;
   input [1:0] addr;
   output dout;
+  output status;
 
   wire [7:0] bits;
   wire sel_q;
@@ -51,7 +52,8 @@ module readout (clk, shift, din, sel, addr, dout);
   mw_einvp_1 drive2 (.A(pick[2]), .TE(enable[2]), .Z(bus_n));
   mw_einvp_1 drive3 (.A(pick[3]), .TE(enable[3]), .Z(bus_n));
 
-  // bus receiver and output register
-  sky130_fd_sc_hd__inv_1 receive (.A(bus_n), .Y(bus));
+  // bus receiver, output register, and the status latch that holds the bus through the low clock phase
+  mw_inv_1 receive (.A(bus_n), .Y(bus));
   sky130_fd_sc_hd__dfxtp_1 dout_reg (.CLK(clk), .D(bus), .Q(dout));
+  mw_dicelatch_1 status_latch (.D(bus), .GATE(clk), .Q(status));
 endmodule

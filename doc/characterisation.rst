@@ -79,13 +79,66 @@ within 5% of VDD of its rail, else the characteriser stops. A measure that fails
 ngspice error, a missing port or a netlist without its ``.subckt`` also stop it, with the
 file named.
 
+Latches
+-------
+
+A cell with a ``[latch]`` table in its ``cell.toml`` gets a deck of its own. Every run of it
+starts with GATE high, so that the operating point at time zero is the transparent latch and
+never a stored state picked by the solver. Its inputs are PWL sources with a fixed number of
+points, altered for each run, and the transient step is capped at 10 ps. A cap that grows
+with the ramp put the D to Q delay 13% short at a 0.5 ns slew.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Run
+   * - D to Q (combinational)
+     - GATE held high, D up and back down, both edges from one run
+   * - GATE to Q (rising_edge)
+     - GATE falls over the opposite value, D moves to the new value, then GATE rises
+   * - setup (setup_falling)
+     - D moves, and GATE falls a gap later. The least gap at which Q takes the new value
+       and the D to Q delay is at most 10% longer than with the gap at 2 ns
+   * - hold (hold_falling)
+     - GATE falls over the stored value, and D moves to the other value a gap later. The
+       least gap at which Q stays within 10% of VDD of its rail throughout
+   * - pulse width (min_pulse_width)
+     - over a stored opposite value, with D at the new one, GATE rises and falls a gap later.
+       The least gap at which Q takes the value with the GATE to Q delay at most 10% longer
+       than for a 2 ns pulse, the longer of the two values, and never less than GATE's own
+       ramp, as the kit states it
+   * - leakage
+     - every input state with, while GATE is low, both stored values. Each state is a copy of
+       the cell in a separate operating-point deck, with ``.nodeset`` on the storage nodes and
+       Q, and the run stops if a copy settles elsewhere
+   * - GATE capacitance and energy
+     - GATE falls and rises over D equal to the stored value, so Q does not move, at every
+       table slew. The capacitance is the largest over both values and all slews. The energy
+       is that of the supplies, less leakage, and goes into GATE's ``internal_power``
+   * - D capacitance
+     - D up and down while the latch is transparent, and while it holds 0 and 1
+
+The setup and hold tables are 3 x 3, GATE slew by D slew, at 0.01, 0.5 and 1.5 ns, and are
+taken against the falling GATE for each edge of D. The searches run inside ngspice, as a
+``while`` loop per table point. A loop starts from the result of the point before it (the
+first point of a row from the first point of the row above), brackets the limit by widening
+its step, then halves the bracket until it is under 2 ps, and stops after 40 runs. The value
+written is the passing end of the bracket. A search that runs out of runs, or a setup or hold
+that reaches the earliest gap the run can hold (0.6 ns plus GATE's ramp plus half of D's ramp),
+stops the characteriser. The setup and pulse width definitions are those of the kit's
+``violation_delay_degrade_pct`` of 10.
+
 Verilog timing
 --------------
 
 ``mosaic-warden specify CELL`` puts a specify block into ``cells/CELL/CELL.v`` and writes
 the result to ``build/verilog/CELL.v``. Each path delay is the tt table entry at slew 0.04 ns
 and load 0.008 pF. A three-state path gives Verilog's six delays, with the enable arc for
-0-1, 1-0, z-1 and z-0 and the disable arc for 0-z and 1-z.
+0-1, 1-0, z-1 and z-0 and the disable arc for 0-z and 1-z. A latch gets
+``(posedge GATE => (Q +: D))`` from its GATE to Q arc, a ``$setuphold`` against the falling
+GATE for each edge of D and a ``$width`` for the high GATE pulse, each at the constraint
+tables' fastest slews (0.01 ns).
 
 Checks
 ------
@@ -93,4 +146,7 @@ Checks
 Signoff's arcs check simulates our tables again at its own points, and its liberty check
 reads the files with OpenSTA and Yosys. It does not simulate the disable arcs. The figures it
 does not simulate at every state are compared once with a deck written apart from the
-characteriser in ``tests/test_second_deck.py``.
+characteriser in ``tests/test_second_deck.py``. Signoff compares setup, hold and pulse
+width only roughly (the cell must work at the stated limit and be disturbed 30% short of it),
+so ``tests/test_latch_second_deck.py`` runs the first entry of each again in a deck of its
+own: the latch must store at the limit and must not 5 ps short of it.

@@ -30,9 +30,11 @@ its findings. They were not run again here.
      - The holding devices of the D-class nodes are cut off while GATE is high: one footer
        NMOS per array column and one header PMOS per array row (one of each per D-class node
        in DICE). A write bench drives D from ``mw_inv_1`` at every corner.
-     - Locked rows ``dice_write``, ``hydra_write``, ``hydramux_write``; open as
-       ``release:bench:write_*`` and ``mosaic:spec:*_write`` until the latches and
-       ``mw_inv_1`` exist.
+     - ``mw_dicelatch_1`` has a footer and a header on each D-class node. Its schematic
+       writes both values with D driven by an inverter of ``mw_inv_1``'s size at tt, ss, sf
+       and fs (the sizing run of *DICE latch sizing*). The locked rows ``dice_write``,
+       ``hydra_write`` and ``hydramux_write`` stay open as ``release:bench:write_*`` and
+       ``mosaic:spec:*_write`` until the write benches run on the extracted netlists.
    * - R2
      - high
      - One strike on a single GATE_B net opens all eight transmission gates for about 0.4 ns
@@ -41,9 +43,11 @@ its findings. They were not run again here.
      - Three phase pairs in Hydra-DICE, each serving at most three D-class nodes, and one
        phase pair per transmission gate in DICE. D goes to the complement after GATE falls in
        every case, and every periphery net is struck alone.
-     - Locked rows ``*_periphery_strikes`` and ``dice_periphery_failures``; open as
-       ``release:bench:seu_*``. Case 1 of the second review below extends this to the Hydra
-       rows.
+     - ``mw_dicelatch_1`` makes one phase pair from GATE for each transmission gate, with
+       that gate's footer and header on it. The locked rows ``*_periphery_strikes`` and
+       ``dice_periphery_failures`` stay open as ``release:bench:seu_*`` until the strike
+       campaign strikes every periphery net. Case 1 of the second review below extends this
+       to the Hydra rows.
    * - R3
      - high
      - The strike campaign overruns CI: 5,624 runs at two corners plus a fault that reruns
@@ -63,8 +67,9 @@ its findings. They were not run again here.
        points before one full sweep, 3 x 3 constraint tables seeded from their neighbours.
      - ``mosaic-warden characterise`` runs one ngspice process per cell and corner and finds
        the slowest side state at two table points (``doc/characterisation.rst``). The CI stage
-       ``lib`` times it on 2 cores in ``reports/ci_budget.md``. The 3 x 3 constraint tables
-       come with the latches and stay open as ``release:cell:mw_dicelatch_1``.
+       ``lib`` times it on 2 cores in ``reports/ci_budget.md``. The latch deck searches each
+       point of its 3 x 3 setup and hold tables inside ngspice, starting from the point
+       before it (*Characterisation*, section Latches).
    * - R5
      - high
      - Yosys refuses the shared tri-state bus (``check -assert``) and ``opt_clean -purge``

@@ -11,5 +11,5 @@ datasheets: $(CELLS:%=build/datasheets/%/datasheet.md)
 build/compare/%__$(DATASHEET_CORNER).json: build/extracted/%.spice build/extracted/$$(call counterpart,$$*).spice cells/%/cell.toml src/mosaic_warden/compare.py | venv
 	$(PYTHON) -m mosaic_warden.compare $* --corner $(DATASHEET_CORNER)
 
-build/datasheets/%/datasheet.md: build/compare/%__$(DATASHEET_CORNER).json build/lib/mosaic_warden__$(DATASHEET_CORNER).lib build/gds/%.gds cells/%/cell.toml src/mosaic_warden/datasheet.py | venv
+build/datasheets/%/datasheet.md: build/compare/%__$(DATASHEET_CORNER).json build/lib/mosaic_warden__$(DATASHEET_CORNER).lib build/gds/%.gds cells/%/cell.toml cells/$$*/$$*.cdl src/mosaic_warden/datasheet.py src/mosaic_warden/devices.py src/mosaic_warden/characterise/latch.py | venv
 	$(PYTHON) -m mosaic_warden.datasheet $*

@@ -39,4 +39,14 @@ def test_a_driver_left_off_is_caught(tmp_path):
     path = tmp_path / "readout.v"
     path.write_text(broken)
     (reads, errors, floating), _ = simulate(path, tmp_path)
-    assert errors == 2 and floating > 0
+    assert errors == 4 and floating > 0
+
+
+def test_a_status_latch_left_open_is_caught(tmp_path):
+    netlist = (ROOT / "block" / "readout.v").read_text()
+    broken = netlist.replace("mw_dicelatch_1 status_latch (.D(bus), .GATE(clk)", "mw_dicelatch_1 status_latch (.D(bus), .GATE(1'b0)")
+    assert broken != netlist
+    path = tmp_path / "readout.v"
+    path.write_text(broken)
+    (reads, errors, floating), _ = simulate(path, tmp_path)
+    assert errors == 8 and floating == 0

@@ -34,6 +34,40 @@ def write(project, out="build/datasheets", liberty=CASES / "ours.lib", kit=CASES
                            out=project / out / CELL)
 
 
+LATCH = "mw_dicelatch_1"
+LATCH_BENCH = f"{LATCH}__tt_025C_1v80.json"
+
+
+@pytest.fixture
+def latch_project(tmp_path):
+    (tmp_path / "cells" / LATCH).mkdir(parents=True)
+    for name in ("cell.toml", f"{LATCH}.cdl"):
+        shutil.copy(ROOT / "cells" / LATCH / name, tmp_path / "cells" / LATCH / name)
+    (tmp_path / "build" / "compare").mkdir(parents=True)
+    shutil.copy(CASES / LATCH_BENCH, tmp_path / "build" / "compare" / LATCH_BENCH)
+    (tmp_path / "build" / "gds").mkdir()
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(LATCH)
+    top.shapes(layout.layer(235, 4)).insert(db.Box(0, 0, 8740, 2720))
+    layout.write(str(tmp_path / "build" / "gds" / f"{LATCH}.gds"))
+    return tmp_path
+
+
+def write_latch(project, liberty=CASES / "ours_latch.lib", kit=CASES / "kit_latch.lib"):
+    return datasheet.write(LATCH, project=project, liberty=liberty, kit_liberty=kit,
+                           out=project / "build" / "datasheets" / LATCH)
+
+
+def edited(project, source, name, old, new):
+    """A copy of a test input with one piece of text replaced, which must be there."""
+    text = source.read_text()
+    assert old in text
+    path = project / name
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
 # the page
 
 def test_page_holds_pins_size_and_the_bench(project):
@@ -73,6 +107,130 @@ def test_same_inputs_give_equal_bytes(project):
     first, second = write(project, "one"), write(project, "two")
     assert first.read_bytes() == second.read_bytes()
     assert (first.parent / "layout.png").read_bytes() == (second.parent / "layout.png").read_bytes()
+
+
+# a latch
+
+def test_latch_page_states_the_function_groups_and_constraints(latch_project):
+    lines = write_latch(latch_project).read_text().splitlines()
+    assert ("mw_dicelatch_1 is a DICE latch, transparent while GATE is high. Q follows D while GATE is "
+            "high and holds while GATE is low. It stands in for `sky130_fd_sc_hd__dlxtp_1` in a unithd row.") in lines
+    assert "| D | input | 7.91 | 1.77 |" in lines
+    assert "| Area (um2) | 23.7728 | 15.0144 |" in lines
+    assert "| Transistors | 28 | 18 |" in lines
+    assert lines[lines.index("| Group | Transistors |") + 2:][:3] == [
+        "| Core | 12 |", "| Gating | 4 |", "| Periphery | 12 |"]
+    assert "| GATE → Q fall | D=0 | 204 | 314 | 41.6 | 36.5 | 26.0 | 31.2 |" in lines
+    assert "| State | Leakage (pW) | Kit leakage (pW) |" in lines
+    assert "| D=0 GATE=0 Q=1 | 29.0 | 5.76 |" in lines
+    assert lines[lines.index("| Constraint | Ours (ps) | Kit (ps) |") + 2:][:5] == [
+        "| Setup, D rise | 20.3 | 195 |", "| Setup, D fall | 60.0 | 37.4 |",
+        "| Hold, D rise | 0 | -184 |", "| Hold, D fall | -40.0 | -26.1 |", "| GATE pulse width | 79.7 | 177 |"]
+
+
+def test_latch_page_says_where_ours_is_worse(latch_project):
+    text = write_latch(latch_project).read_text()
+    assert "the capacitances and constraints from the two Liberty files" in text
+    assert ("Our leakage is higher than the kit's in all 6 states, by up to 5.03 times "
+            "(D=0 GATE=0 Q=1: 29.0 pW against 5.76 pW).") in text
+    assert ("Our setup time is longer than the kit's for 1 of 2 edges of D, by up to 22.6 ps "
+            "(Setup, D fall: 60.0 ps against 37.4 ps).") in text
+    assert ("Our hold time is longer than the kit's for 1 of 2 edges of D, by up to 184 ps "
+            "(Hold, D rise: 0 ps against -184 ps).") in text
+    assert "Our GATE pulse width is no longer than the kit's." in text
+    assert "Our cell is larger than the kit's, 23.7728 um2 against 15.0144 um2." in text
+
+
+def test_latch_bench_on_the_schematic_says_so(latch_project):
+    path = latch_project / "build" / "compare" / LATCH_BENCH
+    path.write_text(path.read_text().replace('"build/extracted/mw_dicelatch_1.spice"',
+                                             '"cells/mw_dicelatch_1/mw_dicelatch_1.cdl"'))
+    text = write_latch(latch_project).read_text()
+    assert ("`python -m mosaic_warden.compare mw_dicelatch_1 --netlist cells/mw_dicelatch_1/mw_dicelatch_1.cdl`"
+            in text)
+    assert "Our transistors are counted in `cells/mw_dicelatch_1/mw_dicelatch_1.cdl`" in text
+    assert "Both extracted netlists" not in text
+
+
+@pytest.mark.parametrize("ours, kit, longer", [("79.8", "79.7", True), ("79.7", "79.8", False), ("79.7", "79.7", False)])
+def test_pulse_width_is_worse_only_when_longer(ours, kit, longer):
+    assert datasheet.pulse(ours, kit, "GATE").startswith("Our GATE pulse width is longer") == longer
+
+
+@pytest.mark.parametrize("rows", [
+    [("Hold, D rise", "0", "-184"), ("Hold, D fall", "-25.0", "-26.1")],
+    [("Hold, D fall", "-25.0", "-26.1"), ("Hold, D rise", "0", "-184")],
+])
+def test_worse_hold_names_the_largest_gap_in_either_order(rows):
+    sentence = datasheet.worse(rows, "hold time", "for {} edges of D", "ps", "longer", "difference")
+    assert sentence == ("Our hold time is longer than the kit's for all 2 edges of D, by up to 184 ps "
+                        "(Hold, D rise: 0 ps against -184 ps).")
+
+
+@pytest.mark.parametrize("first, fails", [("0.01", False), ("0.0101", True)])
+def test_constraint_table_just_off_the_stated_point_fails(latch_project, first, fails):
+    liberty = edited(latch_project, CASES / "kit_latch.lib", "kit.lib",
+                     'index_1("0.0100000000, 0.5000000000, 1.5000000000");\n                    values("0.1774742000',
+                     f'index_1("{first}, 0.5000000000, 1.5000000000");\n                    values("0.1774742000')
+    if fails:
+        with pytest.raises(datasheet.DatasheetError, match="kit.lib: the rise_constraint table of min_pulse_width of "
+                                                           "GATE of sky130_fd_sc_hd__dlxtp_1 does not start at 0.01 ns"):
+            write_latch(latch_project, kit=liberty)
+    else:
+        assert "| GATE pulse width | 79.7 | 177 |" in write_latch(latch_project, kit=liberty).read_text()
+
+
+def test_liberty_without_a_hold_group_names_the_file(latch_project):
+    liberty = edited(latch_project, CASES / "ours_latch.lib", "ours.lib",
+                     'timing_type : "hold_falling";', 'timing_type : "hold_rising";')
+    with pytest.raises(datasheet.DatasheetError, match="ours.lib: pin D of mw_dicelatch_1 has 0 hold_falling timing groups"):
+        write_latch(latch_project, liberty=liberty)
+
+
+def test_garbled_constraint_value_names_the_file(latch_project):
+    liberty = edited(latch_project, CASES / "ours_latch.lib", "ours.lib", '"0.0796875, ', '"fast, ')
+    with pytest.raises(datasheet.DatasheetError, match="ours.lib: min_pulse_width of GATE of mw_dicelatch_1 has no "
+                                                       "readable rise_constraint table"):
+        write_latch(latch_project, liberty=liberty)
+
+
+def test_liberty_without_a_time_unit_names_the_file(latch_project):
+    liberty = edited(latch_project, CASES / "kit_latch.lib", "kit.lib", 'time_unit : "1ns";', "")
+    with pytest.raises(datasheet.DatasheetError, match="kit.lib: no time_unit of 1ns or 1ps"):
+        write_latch(latch_project, kit=liberty)
+
+
+def test_missing_schematic_names_the_file(latch_project):
+    (latch_project / "cells" / LATCH / f"{LATCH}.cdl").unlink()
+    with pytest.raises(datasheet.DatasheetError, match=f"{LATCH}.cdl: no such schematic"):
+        write_latch(latch_project)
+
+
+def test_garbled_schematic_names_the_file(latch_project):
+    path = latch_project / "cells" / LATCH / f"{LATCH}.cdl"
+    path.write_text(path.read_text().replace("XMF2 F2 P2B VGND VNB", "XMF2 F2 P2B VGND"))
+    with pytest.raises(datasheet.DatasheetError, match=f"{LATCH}.cdl:\\d+: unreadable line"):
+        write_latch(latch_project)
+
+
+def test_latch_without_a_stored_output_names_the_definition(latch_project):
+    path = latch_project / "cells" / LATCH / "cell.toml"
+    path.write_text(path.read_text().replace('function = "IQ"', 'function = "D"'))
+    with pytest.raises(datasheet.DatasheetError, match="cell.toml: no output whose function is the stored state IQ"):
+        write_latch(latch_project)
+
+
+def test_bench_result_without_its_netlists_names_the_file(latch_project):
+    path = latch_project / "build" / "compare" / LATCH_BENCH
+    path.write_text(path.read_text().replace('"netlists"', '"netlist"'))
+    with pytest.raises(datasheet.DatasheetError, match=f"{LATCH_BENCH}: not a side-by-side result, no 'netlists'"):
+        write_latch(latch_project)
+
+
+def test_command_line_reports_a_missing_liberty(latch_project, monkeypatch, capsys):
+    monkeypatch.setenv("MOSAIC_ROOT", str(latch_project))
+    assert datasheet.main([LATCH, "--liberty", str(latch_project / "none.lib")]) == 1
+    assert "none.lib: no such Liberty file" in capsys.readouterr().err
 
 
 # worse and rounding

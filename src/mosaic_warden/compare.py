@@ -1,4 +1,4 @@
-"""Side-by-side bench: our cell and its kit counterpart, both extracted, in one ngspice run."""
+"""Side-by-side bench: our cell and its kit counterpart, simulated together in ngspice."""
 
 import argparse
 import json
@@ -19,7 +19,10 @@ SLEW_NS = 0.1
 LOAD_FF = 5.0
 START_NS = 0.5
 WINDOW_NS = 4.0
-STOP_NS = START_NS + WINDOW_NS + 0.5
+TAIL_NS = 0.5
+LATCH_CLOSE_NS = 0.5
+LATCH_MOVE_NS = 1.0
+LATCH_START_NS = 2.0
 MAX_STEP_PS = 2
 SETTLED = 0.02
 OPTIONS = "gmin=1e-15 abstol=1e-15 reltol=1e-4"
@@ -97,6 +100,23 @@ def cases(inputs, output, function, enable):
                 after = high if on_high else low
                 edge = "rise" if function(after) else "fall"
                 found.append(Case(pin, output, "enable", edge, "rise" if on_high else "fall", side))
+    return found
+
+
+def latch_cases(data, enable, output):
+    """D through the open latch, then GATE rising over a stored opposite value with D already at the new one."""
+    found = [Case(data, output, "combinational", edge, edge, ((enable, 1),)) for edge in ("rise", "fall")]
+    found += [Case(enable, output, "rising_edge", edge, "rise", ((data, int(edge == "rise")),))
+              for edge in ("rise", "fall")]
+    return found
+
+
+def latch_states(inputs, data, enable, output):
+    """Every input state with each value the output can hold in it."""
+    found = []
+    for state in states_of(inputs):
+        for stored in ([state[data]] if state[enable] else [0, 1]):
+            found.append({**state, output: stored})
     return found
 
 
@@ -180,42 +200,85 @@ def subckt(path, name, ports):
     return header[1:], transistors
 
 
+def inner_nets(path, ports):
+    """The nets of a checked netlist that are not ports, in order of first use."""
+    found = {}
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if not fields or fields[0][0] not in "xXmMcCrRsS":
+            continue
+        count = 4 if fields[0][0] in "xXmMsS" else 2
+        for net in fields[1:1 + count]:
+            if net not in ports and net != "0":
+                found.setdefault(net.lower())
+    return list(found)
+
+
 def number_like(text):
     return re.fullmatch(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?[a-zA-Z]*", text) is not None
 
 
 # the deck
 
-def deck(cells, timed, states, corner, inputs, output, pdk):
-    """Every case and leakage state gets its own copy of the cell and its own VPWR and VPB
-    sources, so one op and one tran serve them all and each case's supply charge reads alone."""
+def header(cells, corner, pdk, title):
+    lines = [title, f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice {corner.process}"]
+    lines += [f".include {netlist}" for _, netlist, _ in cells]
+    return lines + [f".temp {corner.temp:g}", f".options {OPTIONS}", ""]
+
+
+def instance(lines, prefix, cell, order, levels, vdd, inputs, output, loaded):
+    """One copy of a cell with its own VPWR and VPB sources, so its supply charge reads alone."""
+    nodes = {pin: f"{prefix}_{pin.lower()}" for pin in order}
+    nodes["VGND"] = nodes["VNB"] = "0"
+    for supply in ("VPWR", "VPB"):
+        lines.append(f"v{prefix}_{supply.lower()} {nodes[supply]} 0 {vdd:g}")
+    for pin in inputs:
+        lines.append(f"v{prefix}_{pin.lower()} {nodes[pin]} 0 {levels[pin]}")
+    if loaded:
+        lines.append(f"c{prefix}_load {nodes[output]} 0 {LOAD_FF:g}f")
+    lines.append(f"x{prefix} {' '.join(nodes[pin] for pin in order)} {cell}")
+    return nodes
+
+
+def deck(cells, timed, states, corner, inputs, output, pdk, latch=None, inner=None):
+    """Every case and leakage state gets its own copy of the cell, so one op and one tran serve them all.
+
+    A latch has no op of its own. Every copy starts transparent with GATE high and reaches its
+    state in the tran, and the tran ends by reading every inner net of each leakage copy.
+    """
     vdd = corner.vdd
     full_ns = SLEW_NS / 0.6
-    end_ns = START_NS + WINDOW_NS
-    lines = [f"* side-by-side bench, {corner.name}, slew {SLEW_NS} ns, load {LOAD_FF} fF",
-             f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice {corner.process}"]
-    lines += [f".include {netlist}" for _, netlist, _ in cells]
-    lines += [f".temp {corner.temp:g}", f".options {OPTIONS}", ""]
+    start_ns = LATCH_START_NS if latch else START_NS
+    end_ns = start_ns + WINDOW_NS
+    stop_ns = end_ns + TAIL_NS
+    lines = header(cells, corner, pdk, f"* side-by-side bench, {corner.name}, slew {SLEW_NS} ns, load {LOAD_FF} fF")
     printed, measures = [], []
 
-    def instance(prefix, cell, order, levels, loaded):
-        nodes = {pin: f"{prefix}_{pin.lower()}" for pin in order}
-        nodes["VGND"] = nodes["VNB"] = "0"
-        for supply in ("VPWR", "VPB"):
-            lines.append(f"v{prefix}_{supply.lower()} {nodes[supply]} 0 {vdd:g}")
-        for pin in inputs:
-            lines.append(f"v{prefix}_{pin.lower()} {nodes[pin]} 0 {levels[pin]}")
-        if loaded:
-            lines.append(f"c{prefix}_load {nodes[output]} 0 {LOAD_FF:g}f")
-        lines.append(f"x{prefix} {' '.join(nodes[pin] for pin in order)} {cell}")
-        return nodes
+    def steps(level, events):
+        points = [f"0 {level:g}"]
+        for time, new in events:
+            points += [f"{time:g}n {level:g}", f"{time + full_ns:.6g}n {new:g}"]
+            level = new
+        return f"pwl({' '.join(points)})"
 
     # leakage states
     for tag, (cell, _, order) in zip("ok", cells):
         for index, state in enumerate(states):
             prefix = f"{tag}l{index}"
-            instance(prefix, cell, order, {pin: f"{vdd * state[pin]:g}" for pin in inputs}, False)
-            printed += [f"i(v{prefix}_vpwr)", f"i(v{prefix}_vpb)"]
+            levels = {pin: f"{vdd * state[pin]:g}" for pin in inputs}
+            if latch:
+                data, enable = latch
+                stored = state[output]
+                if not state[enable]:
+                    levels[enable] = steps(vdd, [(LATCH_CLOSE_NS, 0)])
+                if state[data] != stored:
+                    levels[data] = steps(vdd * stored, [(LATCH_MOVE_NS, vdd * state[data])])
+                measures.append(f"meas tran {prefix}_{output.lower()} find v({prefix}_{output.lower()}) at={stop_ns:g}n")
+                measures += [f"meas tran {prefix}_n{number} find v(x{prefix}.{net}) at={stop_ns:g}n"
+                             for number, net in enumerate(inner[cell])]
+            else:
+                printed += [f"i(v{prefix}_vpwr)", f"i(v{prefix}_vpb)"]
+            instance(lines, prefix, cell, order, levels, vdd, inputs, output, False)
 
     # edges
     lines.append("")
@@ -225,9 +288,14 @@ def deck(cells, timed, states, corner, inputs, output, pdk):
             rising = case.input_edge == "rise"
             start, stop = (0.0, vdd) if rising else (vdd, 0.0)
             levels = {pin: f"{vdd * value:g}" for pin, value in case.side}
-            levels[case.pin] = (f"pwl(0 {start:g} {START_NS:g}n {start:g} "
-                                f"{START_NS + full_ns:.6g}n {stop:g})")
-            nodes = instance(prefix, cell, order, levels, True)
+            levels[case.pin] = steps(start, [(start_ns, stop)])
+            if case.kind == "rising_edge":
+                # closed over the old value, D moves, then GATE opens
+                data, enable = latch
+                new = dict(case.side)[data]
+                levels[enable] = steps(vdd, [(LATCH_CLOSE_NS, 0), (start_ns, vdd)])
+                levels[data] = steps(vdd * (1 - new), [(LATCH_MOVE_NS, vdd * new)])
+            nodes = instance(lines, prefix, cell, order, levels, vdd, inputs, output, True)
             out, into = f"v({nodes[output]})", f"v({nodes[case.pin]})"
             # a disabled output floats, so the initial op is told which rail it starts from
             if case.kind == "enable":
@@ -239,29 +307,55 @@ def deck(cells, timed, states, corner, inputs, output, pdk):
                 f"targ {out} val={vdd / 2:g} {edge}=last",
                 f"meas tran {prefix}_slew trig {out} val={vdd * first:g} {edge}=last "
                 f"targ {out} val={vdd * last:g} {edge}=last",
-                f"meas tran {prefix}_qpwr integ i(v{prefix}_vpwr) from={START_NS:g}n to={end_ns:g}n",
-                f"meas tran {prefix}_qpb integ i(v{prefix}_vpb) from={START_NS:g}n to={end_ns:g}n",
-                f"meas tran {prefix}_before find {out} at={START_NS:g}n",
+                f"meas tran {prefix}_qpwr integ i(v{prefix}_vpwr) from={start_ns:g}n to={end_ns:g}n",
+                f"meas tran {prefix}_qpb integ i(v{prefix}_vpb) from={start_ns:g}n to={end_ns:g}n",
+                f"meas tran {prefix}_before find {out} at={start_ns:g}n",
                 f"meas tran {prefix}_after find {out} at={end_ns:g}n",
             ]
 
-    lines += ["", ".control", "set num_threads=1", "op"]
+    lines += ["", ".control", "set num_threads=1"]
+    if not latch:
+        lines.append("op")
     lines += [f"print {name}" for name in printed]
-    lines.append(f"tran 1p {STOP_NS:g}n 0 {MAX_STEP_PS:g}p")
+    lines.append(f"tran 1p {stop_ns:g}n 0 {MAX_STEP_PS:g}p")
     lines += measures
     lines += [f"print {measure.split()[2]}" for measure in measures]
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def simulate(text, folder):
+def leakage_deck(cells, states, corner, inputs, output, pdk, inner, settled):
+    """One op over every leakage copy of a latch, each of its nets set to where the tran left it.
+
+    The supply current at the end of the tran is no leakage figure: stacked nets of a closed latch
+    drift for microseconds, and their charging current swamps picoamperes. This op starts from the
+    state the tran wrote, and the run fails if it leaves it.
+    """
+    vdd = corner.vdd
+    lines = header(cells, corner, pdk, f"* latch leakage of the side-by-side bench, {corner.name}")
+    printed = []
+    for tag, (cell, _, order) in zip("ok", cells):
+        for index, state in enumerate(states):
+            prefix = f"{tag}l{index}"
+            levels = {pin: f"{vdd * state[pin]:g}" for pin in inputs}
+            nodes = instance(lines, prefix, cell, order, levels, vdd, inputs, output, False)
+            probes = [f"v({nodes[output]})"] + [f"v(x{prefix}.{net})" for net in inner[cell]]
+            lines += [f".nodeset {probe}={settled[probe]:.6g}" for probe in probes]
+            printed += [f"i(v{prefix}_vpwr)", f"i(v{prefix}_vpb)"] + probes
+    lines += ["", ".control", "set num_threads=1", "op"]
+    lines += [f"print {name}" for name in printed]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def simulate(text, folder, name="deck", log_name="ngspice"):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    path = folder / "deck.sp"
+    path = folder / f"{name}.sp"
     path.write_text(text)
-    log = folder / "ngspice.log"
+    log = folder / f"{log_name}.log"
     try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
                                 text=True, env={**os.environ, "OMP_NUM_THREADS": "1"})
     except FileNotFoundError as error:
         raise CompareError("ngspice is not on PATH") from error
@@ -284,19 +378,58 @@ def rounded(value):
     return float(f"{value:.6g}")
 
 
-def figures(values, log, cells, timed, states, corner, output):
-    vdd = corner.vdd
-
+def getter(values, log):
     def get(name):
         if name not in values:
             raise CompareError(f"{log}: measurement {name} failed or is missing")
         return values[name]
+    return get
 
-    leakage = {}
+
+def settled_nets(values, log, cells, states, corner, output, inner):
+    """Where the tran left each leakage copy of a latch: {probe: volts}, its output checked."""
+    get, vdd, found = getter(values, log), corner.vdd, {}
     for tag, (cell, _, _) in zip("ok", cells):
         for index, state in enumerate(states):
-            current = get(f"i(v{tag}l{index}_vpwr)") + get(f"i(v{tag}l{index}_vpb)")
-            leakage[cell, index] = -vdd * current
+            prefix = f"{tag}l{index}"
+            held = get(f"{prefix}_{output.lower()}")
+            if abs(held - vdd * state[output]) > SETTLED * vdd:
+                raise CompareError(f"{log}: {cell} {output} is at {held:.3g} V in leakage state {state_text(state)}")
+            found[f"v({prefix}_{output.lower()})"] = held
+            for number, net in enumerate(inner[cell]):
+                found[f"v(x{prefix}.{net})"] = get(f"{prefix}_n{number}")
+    return found
+
+
+def latch_leakage(values, log, cells, states, corner, settled):
+    """Leakage per copy from the op; a net the tran left at a rail must still be at it."""
+    get, vdd, leakage = getter(values, log), corner.vdd, {}
+    for tag, (cell, _, _) in zip("ok", cells):
+        for index, state in enumerate(states):
+            prefix = f"{tag}l{index}"
+            for probe, volts in settled.items():
+                if not probe.startswith((f"v({prefix}_", f"v(x{prefix}.")):
+                    continue
+                moved = abs(get(probe) - volts)
+                at_rail = min(abs(volts), abs(vdd - volts)) < SETTLED * vdd
+                if at_rail and moved > SETTLED * vdd:
+                    raise CompareError(f"{log}: {cell} leaves leakage state {state_text(state)} in the op, "
+                                       f"{probe} moves from {volts:.3g} V to {get(probe):.3g} V")
+            leakage[cell, index] = -vdd * (get(f"i(v{prefix}_vpwr)") + get(f"i(v{prefix}_vpb)"))
+    return leakage
+
+
+def figures(values, log, cells, timed, states, corner, output, latch=None, leakage=None):
+    """Leakage (from the op of the same deck unless given) and each case's delay, slew and energy."""
+    vdd = corner.vdd
+    get = getter(values, log)
+
+    if leakage is None:
+        leakage = {}
+        for tag, (cell, _, _) in zip("ok", cells):
+            for index, state in enumerate(states):
+                current = get(f"i(v{tag}l{index}_vpwr)") + get(f"i(v{tag}l{index}_vpb)")
+                leakage[cell, index] = -vdd * current
 
     measured = {cell: [] for cell, _, _ in cells}
     for tag, (cell, _, _) in zip("ok", cells):
@@ -312,6 +445,8 @@ def figures(values, log, cells, timed, states, corner, output):
                                    f"window after the {case.pin} edge with {case.state() or 'no side inputs'}")
             # energy: supply charge over the window, less leakage and the load's share
             final = {**dict(case.side), case.pin: int(case.input_edge == "rise")}
+            if latch:
+                final[output] = int(high)
             charge = -(get(f"{prefix}_qpwr") + get(f"{prefix}_qpb"))
             energy = vdd * charge - leakage[cell, states.index(final)] * WINDOW_NS * 1e-9
             if high:
@@ -328,8 +463,13 @@ def states_of(inputs):
     return [dict(zip(inputs, values)) for values in product((0, 1), repeat=len(inputs))]
 
 
-def command(cell, corner):
-    return f"python -m mosaic_warden.compare {cell} --corner {corner}"
+def state_text(state):
+    return " ".join(f"{pin}={value}" for pin, value in state.items())
+
+
+def command(cell, corner, netlist=None):
+    text = f"python -m mosaic_warden.compare {cell} --corner {corner}"
+    return text + f" --netlist {netlist}" if netlist else text
 
 
 def definition_in(project, cell):
@@ -347,7 +487,31 @@ def definition_in(project, cell):
             os.environ["MOSAIC_ROOT"] = old
 
 
-def run(cell, corner_name=DEFAULT_CORNER, project=None, out=None):
+def latch_pins(latch, inputs, output, table, where):
+    """(data pin, enable pin) of a cell.toml [latch] table that the bench can drive."""
+    try:
+        state, pins = latch["state"], (latch["data_in"], latch["enable"])
+    except (KeyError, TypeError) as error:
+        raise CompareError(f"{where}: the [latch] table has no {error}") from None
+    if sorted(pins) != sorted(inputs):
+        raise CompareError(f"{where}: the bench drives a latch with inputs data_in and enable only, "
+                           f"found {' '.join(inputs)}")
+    if table.get("function") != state[0]:
+        raise CompareError(f"{where}: outputs.{output}.function must be the stored state {state[0]}")
+    return pins
+
+
+def named_path(path, project):
+    """A path as the result names it: inside the project relative to it, else absolute."""
+    path = Path(os.path.abspath(path))
+    try:
+        return str(path.relative_to(os.path.abspath(project)))
+    except ValueError:
+        return str(path)
+
+
+def run(cell, corner_name=DEFAULT_CORNER, project=None, out=None, netlist=None):
+    """The bench for one cell; netlist stands in for our extracted netlist (the schematic, say)."""
     project = Path(project or root())
     data = definition_in(project, cell)
     where = project / "cells" / cell / "cell.toml"
@@ -369,25 +533,43 @@ def run(cell, corner_name=DEFAULT_CORNER, project=None, out=None):
     table = data.get("outputs", {}).get(output, {})
     if "function" not in table:
         raise CompareError(f"{where}: no outputs.{output}.function")
-    function = expression(table["function"], inputs, where)
-    disabled = expression(table["three_state"], inputs, where) if "three_state" in table else None
-    enable = (lambda state: not disabled(state)) if disabled else (lambda state: True)
+    if "latch" in data:
+        latch = latch_pins(data["latch"], inputs, output, table, where)
+        timed = latch_cases(*latch, output)
+        states = latch_states(inputs, *latch, output)
+    else:
+        latch = None
+        function = expression(table["function"], inputs, where)
+        disabled = expression(table["three_state"], inputs, where) if "three_state" in table else None
+        enable = (lambda state: not disabled(state)) if disabled else (lambda state: True)
+        timed = cases(inputs, output, function, enable)
+        if not timed:
+            raise CompareError(f"{where}: the function of {output} has no arc")
+        states = states_of(inputs)
 
     # netlists
     ports = list(data["pins"]) + list(SUPPLIES)
-    cells, devices = [], {}
+    cells, devices, paths = [], {}, {}
     for name in (cell, data["counterpart"]):
-        netlist = project / "build" / "extracted" / f"{name}.spice"
-        order, devices[name] = subckt(netlist, name, ports)
-        cells.append((name, netlist.resolve(), order))
+        path, paths[name] = project / "build" / "extracted" / f"{name}.spice", f"build/extracted/{name}.spice"
+        if name == cell and netlist is not None:
+            path = Path(netlist)
+            paths[name] = named_path(path, project)
+        order, devices[name] = subckt(path, name, ports)
+        cells.append((name, path.resolve(), order))
 
-    timed = cases(inputs, output, function, enable)
-    if not timed:
-        raise CompareError(f"{where}: the function of {output} has no arc")
-    states = states_of(inputs)
     folder = Path(out or project / "build" / "compare") / "run" / f"{cell}__{corner.name}"
-    values, log = simulate(deck(cells, timed, states, corner, inputs, output, pdk), folder)
-    leakage, measured = figures(values, log, cells, timed, states, corner, output)
+    if latch:
+        inner = {name: inner_nets(path, ports) for name, path, _ in cells}
+        values, log = simulate(deck(cells, timed, states, corner, inputs, output, pdk, latch, inner), folder)
+        settled = settled_nets(values, log, cells, states, corner, output, inner)
+        held, held_log = simulate(leakage_deck(cells, states, corner, inputs, output, pdk, inner, settled),
+                                  folder, "leakage", "leakage")
+        leakage = latch_leakage(held, held_log, cells, states, corner, settled)
+    else:
+        values, log = simulate(deck(cells, timed, states, corner, inputs, output, pdk), folder)
+        leakage = None
+    leakage, measured = figures(values, log, cells, timed, states, corner, output, latch, leakage)
 
     # result
     names = [name for name, _, _ in cells]
@@ -406,7 +588,7 @@ def run(cell, corner_name=DEFAULT_CORNER, project=None, out=None):
         ]
         arcs.append(row)
     return {
-        "generated_by": command(cell, corner.name),
+        "generated_by": command(cell, corner.name, None if netlist is None else paths[cell]),
         "cell": cell,
         "counterpart": data["counterpart"],
         "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp},
@@ -414,11 +596,11 @@ def run(cell, corner_name=DEFAULT_CORNER, project=None, out=None):
         "load_ff": LOAD_FF,
         "window_ns": WINDOW_NS,
         "options": OPTIONS,
-        "netlists": {name: f"build/extracted/{name}.spice" for name in names},
+        "netlists": paths,
         "devices": devices,
         "arcs": arcs,
         "leakage": [
-            {"state": " ".join(f"{pin}={value}" for pin, value in state.items()),
+            {"state": state_text(state),
              **{name: rounded(leakage[name, index] * 1e12) for name in names}}
             for index, state in enumerate(states)
         ],
@@ -465,11 +647,14 @@ def main(argv=None):
                                      description="our cell beside its kit counterpart in one ngspice run")
     parser.add_argument("cell")
     parser.add_argument("--corner", default=DEFAULT_CORNER)
+    parser.add_argument("--netlist", help="our netlist instead of build/extracted/CELL.spice, e.g. the schematic")
+    parser.add_argument("--out", help="folder of the result, default build/compare")
     args = parser.parse_args(sys.argv[1:] if argv is None else argv)
     began = time.monotonic()
+    out = Path(args.out) if args.out else root() / "build" / "compare"
     try:
-        result = run(args.cell, args.corner)
-        paths = write(result, root() / "build" / "compare")
+        result = run(args.cell, args.corner, out=out, netlist=args.netlist)
+        paths = write(result, out)
     except CompareError as error:
         print(f"compare: {error}", file=sys.stderr)
         return 1

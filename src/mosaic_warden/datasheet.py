@@ -10,8 +10,10 @@ import zlib
 from pathlib import Path
 
 from .build import root
+from .characterise.latch import GLITCH, PUSH_OUT
 from .characterise.liberty import LibertyError, parse
 from .compare import CompareError, definition_in
+from .devices import DeviceError, groups
 
 CORNER = "tt_025C_1v80"
 OUR_LIBRARY = f"mosaic_warden__{CORNER}"
@@ -19,7 +21,9 @@ KIT_LIBRARY = f"sky130_fd_sc_hd__{CORNER}"
 PICTURE = "layout.png"
 PICTURE_WIDTH = 800
 CAPACITANCE_UNITS = {"pf": 1000.0, "ff": 1.0}
+TIME_UNITS = {"1ns": 1000.0, "1ps": 1.0}
 FIGURES = ("delay_ps", "slew_ps", "energy_fj")
+CONSTRAINT_SLEW_NS = 0.01
 
 
 class DatasheetError(RuntimeError):
@@ -49,6 +53,7 @@ def area_text(value):
 # inputs
 
 def liberty_cell(path, cell):
+    """(area, {pin: (direction, capacitance in fF)}, the cell's group, ps per time unit)."""
     try:
         library = parse(path)
     except LibertyError as error:
@@ -74,7 +79,50 @@ def liberty_cell(path, cell):
             pins[pin.args[0]] = (pin.attrs.get("direction"), None if text is None else float(text) * scale)
         except ValueError as error:
             raise DatasheetError(f"{path}: pin {pin.args[0]} of {cell} has capacitance {text!r}") from error
-    return area, pins
+    return area, pins, group, TIME_UNITS.get(str(library.attrs.get("time_unit")).replace(" ", "").lower())
+
+
+def constraints(path, liberty, cell, latch):
+    """Setup and hold of D's rise and fall and the high GATE pulse, in ps, at the first table point.
+
+    Every table must start at CONSTRAINT_SLEW_NS on each of its axes.
+    """
+    _, _, group, scale = liberty
+    data, enable = latch["data_in"], latch["enable"]
+    if scale is None:
+        raise DatasheetError(f"{path}: no time_unit of 1ns or 1ps")
+
+    def timing(pin, kind):
+        try:
+            found = [entry for entry in group.one("pin", pin).all("timing")
+                     if entry.attrs.get("timing_type") == kind and entry.attrs.get("related_pin") == enable]
+        except LibertyError as error:
+            raise DatasheetError(f"{path}: {error}") from error
+        if len(found) != 1:
+            raise DatasheetError(f"{path}: pin {pin} of {cell} has {len(found)} {kind} timing groups on {enable}")
+        return found[0]
+
+    def first(entry, name, what):
+        try:
+            table = entry.one(name)
+            values = table.numbers("values")
+            indices = [table.numbers(key)[0] for key in ("index_1", "index_2") if key in table.attrs]
+            point = values[0][0]
+        except (LibertyError, KeyError, IndexError, ValueError) as error:
+            raise DatasheetError(f"{path}: {what} of {cell} has no readable {name} table") from error
+        if not indices or any(abs(axis[0] - CONSTRAINT_SLEW_NS) > 1e-9 for axis in indices):
+            raise DatasheetError(f"{path}: the {name} table of {what} of {cell} "
+                                 f"does not start at {CONSTRAINT_SLEW_NS:g} ns")
+        return point * scale
+
+    found = {}
+    for kind, label in (("setup_falling", "Setup"), ("hold_falling", "Hold")):
+        entry = timing(data, kind)
+        for edge in ("rise", "fall"):
+            found[f"{label}, {data} {edge}"] = first(entry, f"{edge}_constraint", f"{kind} of {data}")
+    found[f"{enable} pulse width"] = first(timing(enable, "min_pulse_width"), "rise_constraint",
+                                           f"min_pulse_width of {enable}")
+    return found
 
 
 def bench(path, cell, counterpart):
@@ -96,6 +144,7 @@ def bench(path, cell, counterpart):
             raise DatasheetError(f"{path}: corner {result['corner']['name']}, expected {CORNER}")
         sound = all(number(result[key]) for key in ("slew_ns", "load_ff", "window_ns"))
         sound &= all(isinstance(result["devices"][name], int) for name in (cell, counterpart))
+        sound &= isinstance(result["netlists"][cell], str)
         sound &= bool(result["arcs"]) and bool(result["leakage"])
         for row in result["arcs"]:
             sound &= all(isinstance(row[key], str) for key in ("pin", "output", "kind", "edge"))
@@ -166,6 +215,12 @@ def worse(rows, noun, among, unit, more, by):
             f"{margin} ({label}: {ours} {unit} against {kit} {unit}).")
 
 
+def pulse(ours, kit, enable):
+    if float(ours) > float(kit):
+        return f"Our {enable} pulse width is longer than the kit's, {ours} ps against {kit} ps."
+    return f"Our {enable} pulse width is no longer than the kit's."
+
+
 def larger(ours, kit):
     if float(ours) > float(kit):
         return f"Our cell is larger than the kit's, {ours} um2 against {kit} um2."
@@ -179,21 +234,33 @@ def arc_label(row):
     return label + " (enable)" if row["kind"] == "enable" else label
 
 
-def page(cell, data, ours, kit, result):
+def page(cell, data, ours, kit, result, latch=None):
+    """The sheet as Markdown; latch is (device groups, schematic path, our and the kit's constraints)."""
     counterpart = data["counterpart"]
-    our_area, our_pins = ours
-    kit_area, kit_pins = kit
-    run = (f"side-by-side bench, `python -m mosaic_warden.compare {cell}`, {CORNER}, "
+    our_area, our_pins = ours[:2]
+    kit_area, kit_pins = kit[:2]
+    netlist = result["netlists"][cell]
+    extracted = netlist == f"build/extracted/{cell}.spice"
+    bench_command = f"python -m mosaic_warden.compare {cell}" + ("" if extracted else f" --netlist {netlist}")
+    run = (f"side-by-side bench, `{bench_command}`, {CORNER}, "
            f"slew {result['slew_ns']:g} ns, load {result['load_ff']:g} fF")
     lines = [f"<!-- Generated by `{command(cell)}` -->", f"# {cell}", ""]
 
     # function
     outputs = data.get("outputs", {})
-    logic = [f"{pin} = {table['function']}" for pin, table in outputs.items() if "function" in table]
-    logic += [f"{pin} at high impedance while {table['three_state']} is true"
-              for pin, table in outputs.items() if "three_state" in table]
-    lines += [f"{cell} is a {data['function']}. Its logic is {', with '.join(logic)}. "
-              f"It stands in for `{counterpart}` in a {data['site']} row.", ""]
+    if latch:
+        table = data["latch"]
+        output = next(pin for pin, entry in outputs.items() if entry.get("function") == table["state"][0])
+        logic = (f"{output} follows {table['data_in']} while {table['enable']} is high and holds while "
+                 f"{table['enable']} is low")
+        lines += [f"{cell} is a {data['function']}. {logic}. "
+                  f"It stands in for `{counterpart}` in a {data['site']} row.", ""]
+    else:
+        logic = [f"{pin} = {table['function']}" for pin, table in outputs.items() if "function" in table]
+        logic += [f"{pin} at high impedance while {table['three_state']} is true"
+                  for pin, table in outputs.items() if "three_state" in table]
+        lines += [f"{cell} is a {data['function']}. Its logic is {', with '.join(logic)}. "
+                  f"It stands in for `{counterpart}` in a {data['site']} row.", ""]
     lines += [f"![Layout of {cell}]({PICTURE})", "",
               f"The picture is `build/gds/{cell}.gds` as KLayout draws it with the sky130A layer "
               "properties.", ""]
@@ -217,21 +284,50 @@ def page(cell, data, ours, kit, result):
     devices = result["devices"]
     lines += ["## Size", "", f"| | {cell} | {counterpart} |", "|---|---|---|",
               f"| Area (um2) | {area_text(our_area)} | {area_text(kit_area)} |",
-              f"| Transistors | {devices[cell]} | {devices[counterpart]} |", "",
-              f"The areas are the `area` of each cell in its library at {CORNER} ({OUR_LIBRARY} and "
-              f"{KIT_LIBRARY}). The transistors are counted in the netlists of "
-              f"`signoff extract signoff/mosaic.toml {cell} {counterpart}`.", ""]
+              f"| Transistors | {devices[cell]} | {devices[counterpart]} |", ""]
+    if extracted:
+        lines += [f"The areas are the `area` of each cell in its library at {CORNER} ({OUR_LIBRARY} and "
+                  f"{KIT_LIBRARY}). The transistors are counted in the netlists of "
+                  f"`signoff extract signoff/mosaic.toml {cell} {counterpart}`.", ""]
+    else:
+        lines += [f"The areas are the `area` of each cell in its library at {CORNER} ({OUR_LIBRARY} and "
+                  f"{KIT_LIBRARY}). Our transistors are counted in `{netlist}`, the netlist the bench ran "
+                  f"on in place of an extracted one, and the kit's in the netlist of "
+                  f"`signoff extract signoff/mosaic.toml {counterpart}`.", ""]
+    if latch:
+        found, schematic = latch[:2]
+        counts = found.counts()
+        lines += ["| Group | Transistors |", "|---|---|",
+                  f"| Core | {counts['core']} |", f"| Gating | {counts['gating']} |",
+                  f"| Periphery | {counts['periphery']} |", "",
+                  f"The groups are counted in the schematic `{schematic}`, which holds "
+                  f"{sum(counts.values())} transistors. The core is every transistor of a cross-coupled "
+                  f"element (gate on one storage node, channel on another) and of the transmission gates "
+                  f"from {table['data_in']} into the storage nodes. The gating devices are the footers and "
+                  f"headers between a core transistor and a rail, which cut the holding devices off while "
+                  f"the latch is transparent. The periphery is the rest, such as the phase inverters and "
+                  f"the output buffer.", ""]
 
     # side by side
     window = result["window_ns"]
+    both = "Both extracted netlists are" if extracted else "Both netlists are"
+    same = "the same ngspice runs" if latch else "the same ngspice run"
     lines += ["## Beside the kit cell", "",
-              f"Every figure in this section comes from the {run}. Both extracted netlists are "
-              "simulated in the same ngspice run with the same straight input ramp and load. Delay is "
+              f"Every figure in this section comes from the {run}. {both} "
+              f"simulated in {same} with the same straight input ramp and load. Delay is "
               "taken from input 50% to output 50%, and slew is the output's 20% to 80% time. Each arc "
               "is timed in the side state that is slowest for that cell, given in the table. The "
               "inputs are ideal ramps, so an input's capacitance does not slow the cell's own arcs "
-              "here. It slows the cell that drives it.", "",
-              f"Energy is what VPWR and VPB deliver in the {window:g} ns from the start of the input "
+              "here. It slows the cell that drives it.", ""]
+    if latch:
+        data_pin, enable = table["data_in"], table["enable"]
+        lines += [f"Every copy of a latch in the run starts transparent, with {enable} high. The "
+                  f"{data_pin} arcs are timed with {enable} high. A {enable} arc closes the latch over "
+                  f"the old value, moves {data_pin} to the new one, and is timed from {enable}'s rising "
+                  f"edge. Leakage is given for each input state with every value {output} can hold in it. "
+                  f"Each copy reaches that state in the transient, and its leakage is then solved at the "
+                  f"operating point that starts from there.", ""]
+    lines += [f"Energy is what VPWR and VPB deliver in the {window:g} ns from the start of the input "
               "ramp, less the leakage of the final state and, on a rising output, the load's C x VDD^2. "
               "The input source's energy is not counted. Where an input drives an inner node through "
               "a pass gate, that charge is not in the figure, and an energy can be negative.", "",
@@ -250,28 +346,69 @@ def page(cell, data, ours, kit, result):
             timing[key].append((label, *pair))
             cells += pair
         lines.append(f"| {label} | {state or '–'} | {' | '.join(cells)} |")
-    lines += ["", "| Inputs | Leakage (pW) | Kit leakage (pW) |", "|---|---|---|"]
+    lines += ["", f"| {'State' if latch else 'Inputs'} | Leakage (pW) | Kit leakage (pW) |", "|---|---|---|"]
     leakage = []
     for row in result["leakage"]:
         pair = sig3(row[cell]), sig3(row[counterpart])
         leakage.append((row["state"], *pair))
         lines.append(f"| {row['state']} | {pair[0]} | {pair[1]} |")
 
+    # constraints
+    if latch:
+        ours_at, kit_at = latch[2:]
+        lines += ["", "## Timing constraints", "",
+                  "| Constraint | Ours (ps) | Kit (ps) |", "|---|---|---|"]
+        limits = []
+        for label in ours_at:
+            pair = sig3(ours_at[label]), sig3(kit_at[label])
+            limits.append((label, *pair))
+            lines.append(f"| {label} | {pair[0]} | {pair[1]} |")
+        lines += ["", f"Both columns come from the Liberty files at {CORNER} ({OUR_LIBRARY} and "
+                  f"{KIT_LIBRARY}), read at a {enable} slew of {CONSTRAINT_SLEW_NS:g} ns and, for setup "
+                  f"and hold, a {data_pin} slew of {CONSTRAINT_SLEW_NS:g} ns. Setup and hold are taken "
+                  f"against {enable}'s falling edge, "
+                  f"and the pulse width is the shortest high pulse on {enable} that still writes. Our "
+                  f"characteriser puts setup and pulse width where the delay to {output} has grown by "
+                  f"{PUSH_OUT:.0%}, and hold where the stored {output} moves by {GLITCH:.0%} of VDD. The "
+                  f"kit's figures come from its makers' characterisation."]
+
     # where ours is worse
+    sources = "the capacitances and constraints" if latch else "the capacitances"
     lines += ["", "## Where ours is worse", "",
-              f"Figures are compared as printed above: the capacitances from the two Liberty files, "
+              f"Figures are compared as printed above: {sources} from the two Liberty files, "
               f"and the rest from the {run}.", "",
               "- " + worse(capacitances, "pin capacitance", "on {} pins", "fF", "higher", "ratio"),
               "- " + worse(timing["delay_ps"], "delay", "on {} arc edges", "ps", "longer", "ratio"),
               "- " + worse(timing["slew_ps"], "output slew", "on {} arc edges", "ps", "longer", "ratio"),
               "- " + worse(timing["energy_fj"], "energy", "on {} arc edges", "fJ", "higher", "difference"),
-              "- " + worse(leakage, "leakage", "in {} input states", "pW", "higher", "ratio"),
-              "- " + larger(area_text(our_area), area_text(kit_area)),
-              ""]
+              "- " + worse(leakage, "leakage", "in {} states" if latch else "in {} input states", "pW",
+                           "higher", "ratio")]
+    if latch:
+        lines += ["- " + worse([row for row in limits if row[0].startswith("Setup")], "setup time",
+                               "for {} edges of " + data_pin, "ps", "longer", "difference"),
+                  "- " + worse([row for row in limits if row[0].startswith("Hold")], "hold time",
+                               "for {} edges of " + data_pin, "ps", "longer", "difference"),
+                  "- " + pulse(*limits[-1][1:], enable)]
+    lines += ["- " + larger(area_text(our_area), area_text(kit_area)), ""]
     return "\n".join(lines)
 
 
-def write(cell, project=None, liberty=None, kit_liberty=None, out=None):
+def latch_table(data, where):
+    """The [latch] table of cell.toml, checked against its pins and outputs."""
+    table = data["latch"]
+    try:
+        state, pins = table["state"], (table["data_in"], table["enable"])
+    except (KeyError, TypeError) as error:
+        raise DatasheetError(f"{where}: the [latch] table has no {error}") from None
+    if any(data["pins"].get(pin) != "input" for pin in pins):
+        raise DatasheetError(f"{where}: data_in and enable of [latch] must be input pins")
+    outputs = [pin for pin, entry in data.get("outputs", {}).items() if entry.get("function") == state[0]]
+    if len(outputs) != 1:
+        raise DatasheetError(f"{where}: no output whose function is the stored state {state[0]}")
+    return table
+
+
+def write(cell, project=None, liberty=None, kit_liberty=None, out=None, bench_path=None):
     project = Path(project or root())
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
@@ -286,7 +423,7 @@ def write(cell, project=None, liberty=None, kit_liberty=None, out=None):
                        / f"{KIT_LIBRARY}.lib")
     out = Path(out or project / "build" / "datasheets" / cell)
 
-    result = bench(project / "build" / "compare" / f"{cell}__{CORNER}.json", cell, counterpart)
+    result = bench(Path(bench_path or project / "build" / "compare" / f"{cell}__{CORNER}.json"), cell, counterpart)
     ours = liberty_cell(liberty, cell)
     for pin, direction in data["pins"].items():
         if pin not in ours[1]:
@@ -294,7 +431,17 @@ def write(cell, project=None, liberty=None, kit_liberty=None, out=None):
         if ours[1][pin][1] is None and direction == "input":
             raise DatasheetError(f"{liberty}: input {pin} of {cell} has no capacitance")
     kit = liberty_cell(kit_liberty, counterpart)
-    text = page(cell, data, ours, kit, result)
+    latch = None
+    if "latch" in data:
+        table = latch_table(data, project / "cells" / cell / "cell.toml")
+        schematic = f"cells/{cell}/{cell}.cdl"
+        try:
+            found = groups(project / schematic, data)
+        except DeviceError as error:
+            raise DatasheetError(str(error)) from error
+        latch = (found, schematic, constraints(liberty, ours, cell, table),
+                 constraints(kit_liberty, kit, counterpart, table))
+    text = page(cell, data, ours, kit, result, latch)
     render(project / "build" / "gds" / f"{cell}.gds", out / PICTURE,
            Path(pdk) / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp",
            f"Generated by {command(cell)}")
@@ -306,9 +453,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m mosaic_warden.datasheet",
                                      description="write build/datasheets/CELL/datasheet.md and its picture")
     parser.add_argument("cell")
+    parser.add_argument("--bench", help="side-by-side result, default build/compare/CELL__tt_025C_1v80.json")
+    parser.add_argument("--liberty", help=f"our Liberty, default build/lib/{OUR_LIBRARY}.lib")
+    parser.add_argument("--out", help="folder of the sheet, default build/datasheets/CELL")
     args = parser.parse_args(sys.argv[1:] if argv is None else argv)
     try:
-        print(write(args.cell))
+        print(write(args.cell, liberty=args.liberty, out=args.out, bench_path=args.bench))
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

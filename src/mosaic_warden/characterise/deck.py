@@ -301,6 +301,9 @@ class Deck:
         body = body_search + choice + sweep
         return self._text(body)
 
+    def source_line(self, pin):
+        return f"vin_{pin.lower()} {pin} 0 pulse(0 0 0 1p 1p 1u 2u)"
+
     def _slot(self, run, half):
         return self.keep.index((run, f"d{half}"))
 
@@ -314,7 +317,7 @@ class Deck:
                  ".option noinit",
                  f"vpwr VPWR 0 {self.vdd}", f"vpb VPB 0 {self.vdd}", "vgnd VGND 0 0", "vnb VNB 0 0"]
         for pin in cell.inputs:
-            lines.append(f"vin_{pin.lower()} {pin} 0 pulse(0 0 0 1p 1p 1u 2u)")
+            lines.append(self.source_line(pin))
         for output in cell.outputs:
             lines.append(f"c{output.lower()} {output} 0 1f")
         for output in cell.three_state:
@@ -329,8 +332,9 @@ class Deck:
                       | {f"i(vin_{pin.lower()})" for pin in cell.inputs}
                       | {f"i(vdrv_{output.lower()})" for output in cell.three_state} | {"i(vpwr)", "i(vpb)"})
         lines += [".control", "set num_threads=1", f"save {' '.join(save)}",
-                  f"let keep = vector({max(1, len(self.keep))}) * 0 - 1",
-                  f"let need = vector({max(1, len(cell.units))}) * 0"]
+                  # ngspice reads a one-element vector as a scalar, which cannot be indexed
+                  f"let keep = vector({max(2, len(self.keep))}) * 0 - 1",
+                  f"let need = vector({max(2, len(cell.units))}) * 0"]
         lines += body
         lines += ['echo "R end"', "quit", ".endc", ".end"]
         return "\n".join(lines) + "\n"

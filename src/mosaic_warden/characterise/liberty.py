@@ -147,6 +147,33 @@ def _scalar(lines, indent, name, value):
     lines += [f'{pad}{name} ("scalar") {{', f'{pad}    values("{value:.7g}");', f"{pad}}}"]
 
 
+def _constraints(lines, figures, pin):
+    """A latch's setup and hold on its data pin; the pulse width and own energy of its enable."""
+    steps = figures.get("constraint_slews_ns", [])
+    for entry in figures.get("constraints", []):
+        if entry["pin"] != pin:
+            continue
+        lines += ["            timing () {", f'                related_pin : "{entry["related"]}";',
+                  f'                timing_type : "{entry["timing_type"]}";']
+        for edge in ("rise", "fall"):
+            _table(lines, 16, f"{edge}_constraint", f"constraint_{len(steps)}x{len(steps)}", steps, steps,
+                   entry["tables"][edge])
+        lines.append("            }")
+    pulse = figures.get("pulse")
+    if pulse and pulse["pin"] == pin:
+        output = figures["arcs"][0]["output"]
+        lines += ["            timing () {", f'                related_pin : "{pin}";', f'                related_output_pin : "{output}";',
+                  '                timing_type : "min_pulse_width";']
+        _table(lines, 16, "rise_constraint", f"pulse_{len(steps)}", steps, None, [pulse["high"]])
+        lines.append("            }")
+    energy = figures.get("pin_energy", {}).get(pin)
+    if energy:
+        lines.append("            internal_power () {")
+        for edge in ("rise", "fall"):
+            _table(lines, 16, f"{edge}_power", f"energy_{len(figures['slews_ns'])}", figures["slews_ns"], None, [energy[edge]])
+        lines.append("            }")
+
+
 def write(cells, corner, areas, command):
     """Liberty text for a corner from the figures of each cell (run.assemble) and the cells' definitions."""
     from .logic import when
@@ -206,18 +233,41 @@ def write(cells, corner, areas, command):
              f'        index_1 ("{_numbers(slews)}");',
              f'        index_2 ("{_numbers(loads)}");',
              '    }']
+    latches = [item for item in cells if item.get("constraints")]
+    if latches:
+        steps = latches[0]["constraint_slews_ns"]
+        if any(item["constraint_slews_ns"] != steps for item in latches):
+            raise LibertyError("the latches' constraint tables have different indices")
+        lines += [f'    lu_table_template ("constraint_{len(steps)}x{len(steps)}") {{',
+                  '        variable_1 : related_pin_transition;',
+                  '        variable_2 : constrained_pin_transition;',
+                  f'        index_1 ("{_numbers(steps)}");',
+                  f'        index_2 ("{_numbers(steps)}");',
+                  '    }',
+                  f'    lu_table_template ("pulse_{len(steps)}") {{',
+                  '        variable_1 : related_pin_transition;',
+                  f'        index_1 ("{_numbers(steps)}");',
+                  '    }',
+                  f'    power_lut_template ("energy_{len(slews)}") {{',
+                  '        variable_1 : input_transition_time;',
+                  f'        index_1 ("{_numbers(slews)}");',
+                  '    }']
     for figures in sorted(cells, key=lambda item: item["cell"]):
         cell = Cell(figures["cell"])
         if (figures["slews_ns"], figures["loads_pf"]) != (slews, loads):
             raise LibertyError(f"{cell.name}: its tables have other indices than {first['cell']}'s")
-        states = sorted(figures["leakage"], key=lambda entry: [entry["state"][pin] for pin in cell.inputs])
+        order = [pin for pin in cell.inputs + cell.outputs if pin in figures["leakage"][0]["state"]]
+        states = sorted(figures["leakage"], key=lambda entry: [entry["state"][pin] for pin in order])
         mean = sum(entry["nw"] for entry in states) / len(states)
         lines += [f'    cell ("{cell.name}") {{', f"        area : {areas[cell.name]:.4f};",
                   f"        cell_leakage_power : {mean:.6g};"]
         for entry in states:
-            levels = {pin: entry["state"][pin] for pin in cell.inputs}
+            levels = {pin: entry["state"][pin] for pin in order}
             lines += ["        leakage_power () {", f"            value : {entry['nw']:.6g};",
                       f'            when : "{when(levels)}";', "        }"]
+        if cell.latch:
+            lines += [f'        latch ("{cell.latch.state}", "{cell.latch.state_b}") {{',
+                      f'            enable : "{cell.latch.enable}";', f'            data_in : "{cell.latch.data_in}";', "        }"]
         for pin, kind, bias in (("VGND", "primary_ground", "VNB"), ("VPWR", "primary_power", "VPB")):
             lines += [f'        pg_pin ("{pin}") {{', f'            pg_type : "{kind}";', f'            voltage_name : "{pin}";',
                       f'            related_bias_pin : "{bias}";', "        }"]
@@ -226,11 +276,15 @@ def write(cells, corner, areas, command):
                       '            physical_connection : "device_layer";', "        }"]
         for pin in cell.inputs:
             load = figures["capacitance"][pin]
-            lines += [f'        pin ("{pin}") {{', '            direction : "input";',
-                      f"            capacitance : {max(load['rise'], load['fall']):.6g};",
+            lines += [f'        pin ("{pin}") {{', '            direction : "input";']
+            if cell.latch:
+                lines.append(f'            clock : "{"true" if pin == cell.latch.enable else "false"}";')
+            lines += [f"            capacitance : {max(load['rise'], load['fall']):.6g};",
                       f"            rise_capacitance : {load['rise']:.6g};",
                       f"            fall_capacitance : {load['fall']:.6g};",
-                      '            related_power_pin : "VPWR";', '            related_ground_pin : "VGND";', "        }"]
+                      '            related_power_pin : "VPWR";', '            related_ground_pin : "VGND";']
+            _constraints(lines, figures, pin)
+            lines.append("        }")
         for output in cell.outputs:
             lines += [f'        pin ("{output}") {{', '            direction : "output";',
                       f'            function : "{cell.functions[output].text}";']

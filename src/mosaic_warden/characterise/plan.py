@@ -54,6 +54,30 @@ class Arc:
         return 1 - unit.start
 
 
+@dataclass
+class Latch:
+    """A latch's storage as cell.toml gives it: state names, enable and data pins, and the storage nodes."""
+    state: str
+    state_b: str
+    enable: str
+    data_in: str
+    nodes: dict                # storage node -> the state name it holds (IQ or IQ_N)
+
+    @classmethod
+    def read(cls, name, data, inputs):
+        where = f"cells/{name}/cell.toml"
+        try:
+            state, state_b = data["state"]
+            enable, data_in, nodes = data["enable"], data["data_in"], data["nodes"]
+        except (KeyError, TypeError, ValueError):
+            raise ValueError(f"{where}: [latch] needs state = [IQ, IQ_N], enable, data_in and [latch.nodes]") from None
+        if {enable, data_in} - set(inputs) or enable == data_in:
+            raise ValueError(f"{where}: the latch's enable and data_in must be two input pins")
+        if not nodes or set(nodes.values()) - {state, state_b}:
+            raise ValueError(f"{where}: each storage node must hold {state} or {state_b}")
+        return cls(state, state_b, enable, data_in, dict(nodes))
+
+
 class Cell:
     def __init__(self, name):
         data = definition(name)
@@ -61,6 +85,8 @@ class Cell:
         self.data = data
         self.inputs = [pin for pin, direction in data["pins"].items() if direction == "input"]
         self.outputs = [pin for pin, direction in data["pins"].items() if direction == "output"]
+        self.latch = Latch.read(name, data["latch"], self.inputs) if "latch" in data else None
+        known = set(self.inputs) | ({self.latch.state, self.latch.state_b} if self.latch else set())
         self.functions, self.three_state = {}, {}
         for output in self.outputs:
             spec = data.get("outputs", {}).get(output, {})
@@ -69,10 +95,11 @@ class Cell:
             self.functions[output] = Function(spec["function"])
             if "three_state" in spec:
                 self.three_state[output] = Function(spec["three_state"])
-            unknown = set(self.functions[output].names) - set(self.inputs)
+            unknown = set(self.functions[output].names) - known
             if unknown:
                 raise ValueError(f"cells/{name}/cell.toml: {output} depends on {sorted(unknown)}, which are no inputs")
-        self.units, self.arcs = self._plan()
+        # a latch's arcs are planned by the latch deck
+        self.units, self.arcs = ([], []) if self.latch else self._plan()
 
     def enabled(self, output, levels):
         return output not in self.three_state or not self.three_state[output](levels)

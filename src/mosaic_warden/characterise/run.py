@@ -6,7 +6,7 @@ import subprocess
 from pathlib import Path
 
 from ..build import root
-from .deck import LOADS_PF, SLEWS_NS, Deck, NetlistError
+from .deck import LOADS_PF, SLEWS_NS, Deck, NetlistError, models
 from .logic import states
 from .plan import RISE, Cell, other
 
@@ -44,7 +44,7 @@ def read_output(text, deck_path):
     """{run: {key: value}} from the deck's 'R run key value' lines; an empty value is a failed measure."""
     found = {}
     for line in text.splitlines():
-        match = re.match(r"^R (r\d+) (\w+) (.*)$", line)
+        match = re.match(r"^R (\w+) (\w+) (.*)$", line)
         if not match:
             continue
         run, key, value = match.groups()
@@ -58,6 +58,22 @@ def read_output(text, deck_path):
     return found
 
 
+def run_deck(text, folder, name, netlist):
+    """Run one deck in ngspice in folder; returns {run: {key: value}}."""
+    deck_path = folder / f"{name}.sp"
+    deck_path.write_text(text)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hs\n")
+    result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True, text=True)
+    log = folder / f"{name}.log"
+    log.write_text(result.stdout + result.stderr)
+    errors = [line for line in (result.stdout + result.stderr).splitlines()
+              if re.search(r"error|could not|cannot", line, re.I) and "Error: measure" not in line]
+    if result.returncode != 0 or errors:
+        said = f"reported {errors[0].strip()!r}" if errors else f"exited {result.returncode}"
+        raise CharacterisationError(f"{deck_path}: ngspice {said} on {netlist}; see {log}")
+    return read_output(result.stdout, deck_path), deck_path
+
+
 def simulate(cell_name, corner_name, netlist=None, folder=None):
     """Characterise one cell at one corner; returns the figures as plain data."""
     corner = corners().get(corner_name)
@@ -67,20 +83,16 @@ def simulate(cell_name, corner_name, netlist=None, folder=None):
     folder = Path(folder or root() / "build" / "characterise" / corner_name / cell_name)
     folder.mkdir(parents=True, exist_ok=True)
     cell = Cell(cell_name)
+    if cell.latch:
+        from . import latch
+
+        deck = latch.LatchDeck(cell, netlist, corner)
+        leakage_text, leakage_states = latch.leakage_deck(cell, deck.netlist, deck.ports, corner, models())
+        leakage, leakage_path = run_deck(leakage_text, folder, "leakage", netlist)
+        measured, deck_path = run_deck(deck.build(), folder, "deck", netlist)
+        return latch.assemble(deck, measured, deck_path, leakage_states, leakage, leakage_path, CharacterisationError)
     deck = Deck(cell, netlist, corner)
-    text = deck.build()
-    deck_path = folder / "deck.sp"
-    deck_path.write_text(text)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hs\n")
-    result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True, text=True)
-    log = folder / "ngspice.log"
-    log.write_text(result.stdout + result.stderr)
-    errors = [line for line in (result.stdout + result.stderr).splitlines()
-              if re.search(r"error|could not|cannot", line, re.I) and "Error: measure" not in line]
-    if result.returncode != 0 or errors:
-        said = f"reported {errors[0].strip()!r}" if errors else f"exited {result.returncode}"
-        raise CharacterisationError(f"{deck_path}: ngspice {said} on {netlist}; see {log}")
-    measured = read_output(result.stdout, deck_path)
+    measured, deck_path = run_deck(deck.build(), folder, "deck", netlist)
     return assemble(deck, measured, deck_path)
 
 

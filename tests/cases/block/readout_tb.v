@@ -7,12 +7,13 @@ module readout_tb;
   reg sel = 0;
   reg [1:0] addr = 0;
   wire dout;
+  wire status;
   reg [7:0] pattern = 8'b1011_0010;
   integer index;
   integer errors = 0;
   integer floating = 0;
 
-  readout dut (.clk(clk), .shift(shift), .din(din), .sel(sel), .addr(addr), .dout(dout));
+  readout dut (.clk(clk), .shift(shift), .din(din), .sel(sel), .addr(addr), .dout(dout), .status(status));
 
   always #5 clk = !clk;
 
@@ -41,6 +42,11 @@ module readout_tb;
       if (dout !== pattern[index]) begin
         errors = errors + 1;
         $display("read bit %0d: dout %b, expected %b", index, dout, pattern[index]);
+      end
+      // the status latch closed at the last falling clock edge on the bit now on the bus
+      if (status !== pattern[index]) begin
+        errors = errors + 1;
+        $display("read bit %0d: status %b, expected %b", index, status, pattern[index]);
       end
     end
     $display("reads=8 errors=%0d floating=%0d", errors, floating);

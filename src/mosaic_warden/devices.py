@@ -1,0 +1,118 @@
+"""Core, gating and periphery transistors of a latch schematic."""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+RAILS = {"VPWR", "VGND"}
+
+
+class DeviceError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Transistor:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    model: str
+
+    def channel(self):
+        return {self.drain.upper(), self.source.upper()}
+
+
+@dataclass(frozen=True)
+class Groups:
+    core: tuple
+    gating: tuple
+    periphery: tuple
+
+    def counts(self):
+        return {"core": len(self.core), "gating": len(self.gating), "periphery": len(self.periphery)}
+
+
+def transistors(path, cell):
+    """The transistors of subckt cell in a CDL or SPICE file, in file order."""
+    path = Path(path)
+    if not path.is_file():
+        raise DeviceError(f"{path}: no such schematic")
+    lines = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if line.startswith("+") and lines:
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append((number, line))
+
+    found, inside, closed = [], False, False
+    for number, line in lines:
+        fields = line.split()
+        head = fields[0].lower()
+        if head == ".subckt":
+            inside = len(fields) > 1 and fields[1] == cell
+            continue
+        if head == ".ends":
+            closed |= inside
+            inside = False
+            continue
+        if not inside:
+            continue
+        if head[0] in "xm" and len(fields) >= 6 and fields[5].startswith("sky130_fd_pr__") \
+                and all("=" in field for field in fields[6:]):
+            found.append(Transistor(fields[0], fields[1], fields[2], fields[3], fields[5]))
+        elif head[0] in "cr" and len(fields) == 4:
+            pass
+        else:
+            raise DeviceError(f"{path}:{number}: unreadable line: {line.strip()}")
+    if not closed:
+        raise DeviceError(f"{path}: no complete .subckt {cell}")
+    if not found:
+        raise DeviceError(f"{path}: {cell} has no transistors")
+    return found
+
+
+def groups(cdl_path, cell):
+    """Sort the transistors of a cell's schematic; cell is its cell.toml definition.
+
+    The core holds every CCE transistor (gate on one storage node, channel on another) and every
+    transmission-gate transistor (channel between the data pin and a storage node). A gating device
+    sits between a core transistor's far terminal and a rail. A cell without [latch] has no core.
+    """
+    devices = transistors(cdl_path, cell["name"])
+    latch = cell.get("latch")
+    if latch is None:
+        return Groups((), (), tuple(device.name for device in devices))
+
+    # storage nodes and data pin
+    try:
+        nodes = {node.upper() for node in latch["nodes"]}
+        data = latch["data_in"].upper()
+    except (KeyError, TypeError, AttributeError) as error:
+        raise DeviceError(f"{cdl_path}: the [latch] table of {cell['name']} has no usable {error}") from error
+    nets = set().union(*(device.channel() | {device.gate.upper()} for device in devices))
+    missing = sorted(nodes - nets)
+    if missing:
+        raise DeviceError(f"{cdl_path}: storage node {missing[0]} of {cell['name']} is on no transistor")
+
+    def cross_coupled(device):
+        gate = device.gate.upper()
+        return gate in nodes and bool(device.channel() & (nodes - {gate}))
+
+    def transmission(device):
+        channel = device.channel()
+        return data in channel and bool(channel & nodes)
+
+    core = [device for device in devices if cross_coupled(device) or transmission(device)]
+
+    # footers and headers
+    ends = set().union(*(device.channel() for device in core)) - nodes - RAILS - {data}
+    gating = [device for device in devices if device not in core
+              and device.channel() & ends and device.channel() & RAILS]
+    periphery = [device for device in devices if device not in core and device not in gating]
+    return Groups(*(tuple(device.name for device in group) for group in (core, gating, periphery)))
+
+
+def check_core(found, expected, cdl_path):
+    """Fail when the core does not hold the expected number of transistors."""
+    if len(found.core) != expected:
+        raise DeviceError(f"{cdl_path}: the core has {len(found.core)} transistors, expected {expected}")

@@ -1,0 +1,1 @@
+"""Strike and write benches of the storage cells."""

@@ -1,0 +1,691 @@
+"""Sizing runs of a DICE latch on its schematic: writes from a real driver and single strikes."""
+
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..build import BuildError, definition, root
+from . import strike
+
+COMMAND = "python -m mosaic_warden.seu.sizing"
+DRIVER = "mw_inv_1"
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8_hvt"
+SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
+RAILS = ("VPWR", "VGND")
+
+BAND = 0.10
+SLEW_NS = 0.1
+RAMP_NS = SLEW_NS / 0.6
+GATE_FALL_NS = 1.0
+D_MOVE_NS = 2.0
+OPEN_NS = 3.0
+PULSE_NS = 1.0
+STRIKE_NS = 3.0
+SETTLE_NS = 5.0
+MAX_STEP_PS = 10
+JOBS = 2
+
+
+class SizingError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Point:
+    name: str
+    section: str
+    vdd: float
+    temp: float
+
+
+# sf is the strong-NMOS, weak-PMOS section of this kit and fs the weak-NMOS one
+POINTS = [Point("tt_025C_1v80", "tt", 1.8, 25), Point("ss_100C_1v60", "ss", 1.6, 100),
+          Point("sf_025C_1v80", "sf", 1.8, 25), Point("sf_100C_1v60", "sf", 1.6, 100),
+          Point("fs_025C_1v80", "fs", 1.8, 25), Point("fs_100C_1v60", "fs", 1.6, 100)]
+
+VARIANTS = {"chosen": "the chosen sizes",
+            "cce_pmos_0p55": "CCE PMOS 0.55 um",
+            "gating_2_fingers": "footers and headers of two fingers"}
+
+
+# netlists
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    nets: tuple         # drain, gate, source, body
+    model: str
+    params: tuple       # (key, value) as written
+
+    @property
+    def gate(self):
+        return self.nets[1]
+
+    @property
+    def channel(self):
+        return {self.nets[0], self.nets[2]}
+
+    def line(self):
+        return " ".join([self.name, *self.nets, self.model, *(f"{key}={value}" for key, value in self.params)])
+
+
+@dataclass(frozen=True)
+class Netlist:
+    path: Path
+    name: str
+    ports: tuple
+    devices: tuple
+
+    def nets(self):
+        return {net for device in self.devices for net in device.nets}
+
+    def text(self, first_line):
+        lines = [first_line, f".SUBCKT {self.name} {' '.join(self.ports)}"]
+        lines += [device.line() for device in self.devices]
+        lines.append(f".ENDS {self.name}")
+        return "\n".join(lines) + "\n"
+
+
+def read_device(path, number, words):
+    where = f"{path} line {number}"
+    positional = [word for word in words if "=" not in word]
+    if words[:len(positional)] != positional:
+        raise SizingError(f"{where}: {words[0]} has a parameter before its model")
+    if len(positional) != 6:
+        raise SizingError(f"{where}: {words[0]} names {len(positional) - 2} nets and a model, a MOS needs 4 nets")
+    model = positional[5]
+    if model not in (NFET, PFET):
+        raise SizingError(f"{where}: {words[0]} is a {model}, not {NFET} or {PFET}")
+    params = []
+    for word in words[6:]:
+        key, _, value = word.partition("=")
+        try:
+            float(value)
+        except ValueError:
+            raise SizingError(f"{where}: {words[0]} has {word!r}, not a number") from None
+        params.append((key.lower(), value))
+    keys = {key for key, _ in params}
+    if not {"w", "l"} <= keys:
+        raise SizingError(f"{where}: {words[0]} lacks {' and '.join(sorted({'w', 'l'} - keys))}")
+    return Device(words[0], tuple(positional[1:5]), model, tuple(params))
+
+
+def read_netlist(path, name):
+    """The one .subckt NAME of a schematic; anything else in the file is an error naming it."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"{path}: no such netlist")
+    joined = []
+    for number, raw in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not joined:
+                raise SizingError(f"{path} line {number}: a continuation with nothing before it")
+            joined[-1] = (joined[-1][0], joined[-1][1] + " " + line[1:])
+            continue
+        joined.append((number, line))
+
+    ports, devices, inside = None, [], False
+    for number, line in joined:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if ports is not None:
+                raise SizingError(f"{path} line {number}: a second .subckt")
+            if len(words) < 2 or words[1] != name:
+                raise SizingError(f"{path} line {number}: .subckt {' '.join(words[1:2])} where {name} was expected")
+            ports, inside = tuple(words[2:]), True
+        elif keyword == ".ends":
+            if not inside or words[1:] not in ([], [name]):
+                raise SizingError(f"{path} line {number}: {line!r} closes no .subckt {name}")
+            inside = False
+        elif inside and keyword.startswith("x"):
+            devices.append(read_device(path, number, words))
+        else:
+            raise SizingError(f"{path} line {number}: unexpected {line!r}")
+    if ports is None:
+        raise SizingError(f"{path}: no .subckt {name}")
+    if inside:
+        raise SizingError(f"{path}: .subckt {name} has no .ends")
+    if not devices:
+        raise SizingError(f"{path}: .subckt {name} holds no transistor")
+    return Netlist(path, name, ports, tuple(devices))
+
+
+def require_ports(netlist, wanted):
+    missing = [port for port in wanted if port not in netlist.ports]
+    if missing:
+        raise SizingError(f"{netlist.path}: .subckt {netlist.name} lacks ports {' '.join(missing)}")
+
+
+# the latch's roles, from its definition and its netlist
+
+@dataclass(frozen=True)
+class Latch:
+    nodes: tuple
+    data_nodes: tuple
+    data: str
+    enable: str
+    output: str
+
+    def levels(self, value):
+        """Level of every storage node and of the output while VALUE is stored."""
+        levels = {node: value if node in self.data_nodes else 1 - value for node in self.nodes}
+        levels[self.output] = value
+        return levels
+
+    def pairs(self):
+        """Same-class pairs of storage nodes, the ones that lose the value when both flip."""
+        classes = [list(self.data_nodes), [node for node in self.nodes if node not in self.data_nodes]]
+        return [(first, second) for group in classes
+                for index, first in enumerate(group) for second in group[index + 1:]]
+
+
+def latch_of(cell, netlist):
+    try:
+        data = definition(cell)
+    except BuildError as error:
+        raise SizingError(str(error)) from None
+    where = root() / "cells" / cell / "cell.toml"
+    latch = data.get("latch")
+    if not latch or not all(key in latch for key in ("nodes", "data_in", "enable")):
+        raise SizingError(f"{where}: no [latch] with nodes, data_in and enable")
+    outputs = [pin for pin, direction in data["pins"].items() if direction == "output"]
+    if len(outputs) != 1:
+        raise SizingError(f"{where}: {len(outputs)} outputs, the bench drives a latch with one")
+    require_ports(netlist, [*data["pins"], *SUPPLIES])
+    nodes = tuple(latch["nodes"])
+    absent = [node for node in nodes if node not in netlist.nets()]
+    if absent:
+        raise SizingError(f"{netlist.path}: storage nodes {' '.join(absent)} are on no device")
+    data_in = latch["data_in"]
+    data_nodes = tuple(node for node in nodes
+                       if any({node, data_in} == device.channel for device in netlist.devices))
+    if not data_nodes:
+        raise SizingError(f"{netlist.path}: no storage node is joined to {data_in} by a transistor")
+    return Latch(nodes, data_nodes, data_in, latch["enable"], outputs[0])
+
+
+def cce_devices(netlist, nodes):
+    """Transistors with their gate on a storage node and their channel on another."""
+    return [device for device in netlist.devices if device.gate in nodes and device.channel & set(nodes)]
+
+
+def gating_devices(netlist, nodes):
+    """Footers and headers: rail transistors on the inner sources of the CCEs."""
+    cce = cce_devices(netlist, nodes)
+    inner = {net for device in cce for net in device.channel} - set(nodes) - set(SUPPLIES)
+    return [device for device in netlist.devices
+            if device not in cce and device.channel & inner and device.channel & set(RAILS)]
+
+
+def variant(netlist, nodes, name):
+    """The netlist with one of the alternative sizings."""
+    devices = list(netlist.devices)
+    if name == "cce_pmos_0p55":
+        pmos = {device.name for device in cce_devices(netlist, nodes) if device.model == PFET}
+        devices = [Device(device.name, device.nets, device.model,
+                          tuple((key, "0.55" if key == "w" else value) for key, value in device.params))
+                   if device.name in pmos else device for device in devices]
+    elif name == "gating_2_fingers":
+        gating = gating_devices(netlist, nodes)
+        if not gating:
+            raise SizingError(f"{netlist.path}: no footer or header found")
+        for device in gating:
+            devices.insert(devices.index(device) + 1,
+                           Device(f"{device.name}_2", device.nets, device.model, device.params))
+    elif name != "chosen":
+        raise SizingError(f"no sizing variant {name!r}")
+    return Netlist(netlist.path, netlist.name, netlist.ports, tuple(devices))
+
+
+# cases and their judging
+
+@dataclass(frozen=True)
+class Case:
+    kind: str                   # write or strike
+    value: int                  # the value written, or the value stored when struck
+    node: str = ""
+    discharge: bool | None = None   # the strike's sense, taken from the node's level when None
+
+    def label(self):
+        if self.kind == "write":
+            return f"write {self.value}"
+        return f"strike {self.node}, stored {self.value}"
+
+
+def plan(latch):
+    cases = [Case("write", value) for value in (0, 1)]
+    cases += [Case("strike", value, node) for node in latch.nodes for value in (0, 1)]
+    return cases
+
+
+def off_rail(volts, level, vdd):
+    return abs(volts - (vdd if level else 0.0))
+
+
+def on_rail(volts, level, vdd):
+    return off_rail(volts, level, vdd) <= BAND * vdd
+
+
+def judge_write(latch, value, figures, vdd, where):
+    after = latch.levels(value)
+    held = all(on_rail(figures[f"before_{net.lower()}"], 1 - level, vdd) for net, level in after.items())
+    offsets = {net: off_rail(figures[f"end_{net.lower()}"], level, vdd) for net, level in after.items()}
+    passed = held and max(offsets.values()) <= BAND * vdd
+    node_times = [figures[f"t_{node.lower()}"] for node in latch.data_nodes]
+    output_time = figures[f"t_{latch.output.lower()}"]
+    if passed and (None in node_times or output_time is None):
+        raise SizingError(f"{where}: write {value} ended on its rails but a 50% crossing was not measured")
+    return {"kind": "write", "value": value, "pass": passed, "held_before": held,
+            "nodes_ps": None if None in node_times else max(node_times) * 1e12,
+            "output_ps": None if output_time is None else output_time * 1e12,
+            "worst_offset_v": max(offsets.values()),
+            "end_v": {net: figures[f"end_{net.lower()}"] for net in after}}
+
+
+def judge_strike(latch, node, value, figures, vdd, where, strike_ns=STRIKE_NS):
+    levels = latch.levels(value)
+    held = levels[node]
+    key = node.lower()
+    before, lowest, highest = figures[f"before_{key}"], figures[f"low_{key}"], figures[f"high_{key}"]
+    if not strike.moved_toward(held, before, lowest, highest):
+        raise SizingError(f"{where}: the strike on {node}, which holds {held}, did not move it toward {1 - held} "
+                          f"(before {before:.4g} V, lowest {lowest:.4g} V, highest {highest:.4g} V): "
+                          f"the strike has the wrong sense or missed the node")
+    peak = lowest if held else highest
+    live = peak < vdd / 2 if held else peak > vdd / 2
+
+    # excursion of each node toward its other rail
+    excursions = {}
+    for other in latch.nodes:
+        if levels[other]:
+            excursions[other] = max(0.0, vdd - figures[f"low_{other.lower()}"])
+        else:
+            excursions[other] = max(0.0, figures[f"high_{other.lower()}"])
+    others = {other: excursion for other, excursion in excursions.items() if other != node}
+    farthest = max(others, key=others.get)
+    closest_pair = max(min(excursions[first], excursions[second]) for first, second in latch.pairs())
+
+    offsets = {net: off_rail(figures[f"end_{net.lower()}"], level, vdd) for net, level in levels.items()}
+    passed = max(offsets.values()) <= BAND * vdd
+
+    # restore time to the last return into the band, 0 when the node never left it
+    left = off_rail(peak, held, vdd) > BAND * vdd
+    back = figures["back"]
+    if not left:
+        restore = 0.0
+    elif offsets[node] <= BAND * vdd:
+        if back is None:
+            raise SizingError(f"{where}: {node} left its band and ended in it, but its return was not measured")
+        restore = (back - strike_ns * 1e-9) * 1e12
+    else:
+        restore = None
+    return {"kind": "strike", "node": node, "value": value, "held": held, "live": live, "pass": passed,
+            "peak_v": peak, "others_v": others[farthest], "others_node": farthest,
+            "pair_margin_v": vdd / 2 - closest_pair, "restore_ps": restore,
+            "excursion_v": excursions, "worst_offset_v": max(offsets.values()),
+            "end_v": {net: figures[f"end_{net.lower()}"] for net in levels}}
+
+
+def summarise(point, variant_name, results):
+    vdd = point.vdd
+    writes = [result for result in results if result["kind"] == "write"]
+    strikes = [result for result in results if result["kind"] == "strike"]
+    restores = [result["restore_ps"] for result in strikes]
+    return {"point": point.name, "section": point.section, "vdd": vdd, "temp": point.temp, "variant": variant_name,
+            "failures": sum(not result["pass"] for result in results),
+            "dead": sum(not result["live"] for result in strikes),
+            "pair_margin_pct": min(result["pair_margin_v"] / vdd * 100 for result in strikes),
+            "contest_margin_pct": contest_margin(strikes, vdd) / vdd * 100,
+            "live_margin_pct": min(off_rail(result["peak_v"], result["held"], vdd) / vdd * 100 - 50
+                                   for result in strikes),
+            "slowest_write_ps": latest([result["nodes_ps"] for result in writes]),
+            "slowest_output_ps": latest([result["output_ps"] for result in writes]),
+            "longest_restore_ps": latest(restores),
+            "cases": results}
+
+
+def contest_margin(strikes, vdd):
+    """VDD/2 less the largest excursion of the other nodes over the strikes that discharge a node.
+
+    There the struck node's PMOS neighbour pushes a node holding 0 against its NMOS, which must
+    hold it. A charging strike pushes a node holding 1 against a PMOS, which may lose without
+    the value being lost, so those cases count in the pair margin only.
+    """
+    excursions = [result["others_v"] for result in strikes if result["held"] == 1]
+    if not excursions:
+        raise SizingError("no strike discharged a node, so there is no contest margin")
+    return vdd / 2 - max(excursions)
+
+
+def latest(times):
+    """The greatest time, or none when one of them never happened."""
+    return None if None in times else max(times)
+
+
+def worst_point(summaries):
+    """The summary with the most failing cases, then the least contest margin."""
+    if not summaries:
+        raise SizingError("no operating point was run")
+    return max(summaries, key=lambda summary: (summary["failures"], -summary["contest_margin_pct"]))
+
+
+# the deck of one operating point
+
+def seconds(ns):
+    return f"{ns * 1e-9:.7g}"
+
+
+def pwl(points_ns_volts):
+    return " ".join(f"{seconds(ns)} {volts:.6g}" for ns, volts in points_ns_volts)
+
+
+class Bench:
+    def __init__(self, cell, point, netlist_path, driver_path, folder, variant_name="chosen", command=COMMAND):
+        self.cell = cell
+        self.point = point
+        self.folder = Path(folder)
+        self.variant = variant_name
+        self.command = command
+        self.committed = read_netlist(netlist_path, cell)
+        self.latch = latch_of(cell, self.committed)
+        self.netlist = variant(self.committed, self.latch.nodes, variant_name)
+        self.netlist_path = Path(netlist_path).resolve()
+        driver_path = Path(driver_path)
+        if not driver_path.is_file():
+            raise SizingError(f"{driver_path}: the schematic of the driver {DRIVER} is missing")
+        self.driver = read_netlist(driver_path, DRIVER)
+        require_ports(self.driver, ["A", "Y", *SUPPLIES])
+        self.driver_path = driver_path.resolve()
+        self.deck_path = self.folder / "deck.sp"
+
+    def probe(self, net):
+        return f"v(xdut.{net.lower()})" if net in self.latch.nodes else f"v({net.lower()})"
+
+    def strike_name(self, node):
+        return f"istrike_{node.lower()}"
+
+    def measure(self, lines, keys, case_id, key, text):
+        lines.append(f"meas tran {key}_{case_id} {text}")
+        keys.append(key)
+
+    def case_lines(self, case, case_id):
+        """Control lines of one case, and (required, optional) measure keys."""
+        latch, vdd = self.latch, self.point.vdd
+        lines, required, optional = [], [], []
+        nets = [*latch.nodes, latch.output]
+        half = f"val={vdd / 2:.6g}"
+        gate_fall = [(0, vdd), (GATE_FALL_NS, vdd), (GATE_FALL_NS + RAMP_NS, 0.0)]
+
+        # the driver inverts, so its input starts at the level D moves to
+        if case.kind == "write":
+            first = case.value
+            gate = gate_fall + [(OPEN_NS, 0.0), (OPEN_NS + RAMP_NS, vdd), (OPEN_NS + PULSE_NS, vdd),
+                                (OPEN_NS + PULSE_NS + RAMP_NS, 0.0)]
+            judge = OPEN_NS + PULSE_NS + RAMP_NS / 2 + SETTLE_NS
+            look = OPEN_NS - 0.05
+        else:
+            first = 1 - case.value
+            # the strike time is a PWL point so that ngspice breaks there, which it does not at an EXP delay
+            judge = STRIKE_NS + SETTLE_NS
+            gate = gate_fall + [(STRIKE_NS, 0.0), (judge + 0.02, 0.0)]
+            look = STRIKE_NS - 0.01
+        stop = judge + 0.02
+        driver_input = [(0, first * vdd), (D_MOVE_NS, first * vdd), (D_MOVE_NS + RAMP_NS, (1 - first) * vdd)]
+        lines.append(f"alter @vdi[pwl] = [ {pwl(driver_input)} ]")
+        lines.append(f"alter @vgate[pwl] = [ {pwl(gate)} ]")
+        for node in latch.nodes:
+            if case.kind == "strike" and node == case.node:
+                discharge = latch.levels(case.value)[node] == 1 if case.discharge is None else case.discharge
+                lines.append(strike.alter(self.strike_name(node), strike.values(STRIKE_NS * 1e-9, discharge)))
+            else:
+                lines.append(strike.alter(self.strike_name(node), strike.quiet()))
+        lines.append(f"tran 1p {seconds(stop)} 0 {MAX_STEP_PS}p")
+
+        for net in nets:
+            self.measure(lines, required, case_id, f"before_{net.lower()}",
+                         f"find {self.probe(net)} at={seconds(look)}")
+            self.measure(lines, required, case_id, f"end_{net.lower()}", f"find {self.probe(net)} at={seconds(judge)}")
+        if case.kind == "write":
+            after = latch.levels(case.value)
+            start = f"td={seconds(OPEN_NS - 0.5)}"
+            for net in [*latch.data_nodes, latch.output]:
+                edge = "rise" if after[net] else "fall"
+                self.measure(lines, optional, case_id, f"t_{net.lower()}",
+                             f"trig {self.probe(latch.enable)} {half} rise=1 {start} "
+                             f"targ {self.probe(net)} {half} {edge}=1 {start}")
+        else:
+            window = f"from={seconds(STRIKE_NS)} to={seconds(judge)}"
+            for node in latch.nodes:
+                self.measure(lines, required, case_id, f"low_{node.lower()}", f"min {self.probe(node)} {window}")
+                self.measure(lines, required, case_id, f"high_{node.lower()}", f"max {self.probe(node)} {window}")
+            held = latch.levels(case.value)[case.node]
+            edge, level = ("rise", 1 - BAND) if held else ("fall", BAND)
+            self.measure(lines, optional, case_id, "back",
+                         f"when {self.probe(case.node)}={level * vdd:.6g} {edge}=last td={seconds(STRIKE_NS)}")
+        for key in required + optional:
+            lines.append(f'echo "R {case_id} {key} $&{key}_{case_id}"')
+        lines.append("destroy all")
+        return lines, required, optional
+
+    def deck(self, cases):
+        point, latch = self.point, self.latch
+        body, keys = [], {}
+        for index, case in enumerate(cases):
+            lines, required, optional = self.case_lines(case, f"c{index}")
+            body += lines
+            keys[f"c{index}"] = (case, required, optional)
+        driver = {"A": "DI", "Y": latch.data}
+        cell_ports = " ".join(self.netlist.ports)
+        probes = sorted({self.probe(net) for net in [*latch.nodes, latch.output, latch.enable, latch.data]})
+        lines = [f"* made by `{self.command}`: {self.cell}, {VARIANTS[self.variant]}, at {point.name} "
+                 f"({point.section}, {point.vdd:g} V, {point.temp:g} C)",
+                 f'.lib "{self.model_path()}" {point.section}',
+                 f'.include "{self.driver_path}"',
+                 f'.include "{self.netlist_file()}"',
+                 f".temp {point.temp:g}",
+                 ".option noinit",
+                 f"vpwr VPWR 0 {point.vdd:g}", f"vpb VPB 0 {point.vdd:g}", "vgnd VGND 0 0", "vnb VNB 0 0",
+                 "vdi DI 0 pwl(0 0 1 0)",
+                 f"vgate {latch.enable} 0 pwl(0 0 1 0)",
+                 f"xdrv {' '.join(driver.get(port, port) for port in self.driver.ports)} {DRIVER}",
+                 f"xdut {cell_ports} {self.cell}"]
+        # strike sources sit on the flattened names (xdut.n1), which ngspice joins to the cell's own nets
+        lines += [strike.source(self.strike_name(node), f"xdut.{node.lower()}", strike.quiet())
+                  for node in latch.nodes]
+        lines += [".control", "set num_threads=1", f"save {' '.join(probes)}", *body,
+                  'echo "R end"', "quit", ".endc", ".end"]
+        return "\n".join(lines) + "\n", keys
+
+    def model_path(self):
+        pdk = os.environ.get("PDK_ROOT")
+        if not pdk:
+            raise SizingError(f"{self.deck_path}: PDK_ROOT is not set, so the kit's models cannot be found")
+        path = Path(pdk) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+        if not path.is_file():
+            raise SizingError(f"{path}: the kit's combined models are missing")
+        return path
+
+    def netlist_file(self):
+        if self.variant == "chosen":
+            return self.netlist_path
+        return (self.folder / f"{self.cell}.cdl").resolve()
+
+    def run(self, cases):
+        self.folder.mkdir(parents=True, exist_ok=True)
+        if self.variant != "chosen":
+            self.netlist_file().write_text(self.netlist.text(
+                f"* made by `{self.command}`: {self.cell} with {VARIANTS[self.variant]}, from {self.netlist_path}"))
+        text, keys = self.deck(cases)
+        self.deck_path.write_text(text)
+        (self.folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hs\n")
+        try:
+            result = subprocess.run(["ngspice", "-b", self.deck_path.name], cwd=self.folder,
+                                    capture_output=True, text=True)
+        except FileNotFoundError:
+            raise SizingError(f"{self.deck_path}: ngspice is not on PATH") from None
+        log = self.folder / "ngspice.log"
+        log.write_text(result.stdout + result.stderr)
+        optional = {f"{key}_{case_id}" for case_id, (_, _, case_keys) in keys.items() for key in case_keys}
+        check_log(result.stdout + result.stderr, result.returncode, self.deck_path, log, optional)
+        figures = read_output(result.stdout, self.deck_path, keys)
+        results = []
+        for case_id, (case, _, _) in keys.items():
+            where = f"{self.deck_path} case {case_id} ({case.label()})"
+            if case.kind == "write":
+                results.append(judge_write(self.latch, case.value, figures[case_id], self.point.vdd, where))
+            else:
+                results.append(judge_strike(self.latch, case.node, case.value, figures[case_id], self.point.vdd, where))
+        return results
+
+
+FAILED = re.compile(r"Error: (?:measure\s+(\w+)|&(\w+): no such variable)")
+
+
+def check_log(text, returncode, deck_path, log, optional):
+    """A non-zero exit or any error line fails, except a measure allowed to miss its event."""
+    if returncode != 0:
+        raise SizingError(f"{deck_path}: ngspice exited {returncode}; see {log}")
+    for line in text.splitlines():
+        if not re.search(r"error|could not|cannot|too small|singular|abort", line, re.I):
+            continue
+        match = FAILED.search(line)
+        if match and (match.group(1) or match.group(2)).lower() in optional:
+            continue
+        raise SizingError(f"{deck_path}: ngspice reported {line.strip()!r}; see {log}")
+
+
+def read_output(text, deck_path, keys):
+    """{case: {key: value}} from the 'R case key value' lines; only optional keys may be empty."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"^R (c\d+) (\w+) ?(.*)$", line)
+        if not match:
+            continue
+        case_id, key, value = match.groups()
+        value = value.strip()
+        if not value:
+            found.setdefault(case_id, {})[key] = None
+            continue
+        try:
+            found.setdefault(case_id, {})[key] = float(value)
+        except ValueError:
+            raise SizingError(f"{deck_path}: case {case_id} printed {key} as {value!r}") from None
+    if not re.search(r"^R end$", text, re.M):
+        raise SizingError(f"{deck_path}: ngspice stopped before the end of the deck")
+    for case_id, (case, required, optional) in keys.items():
+        printed = found.get(case_id, {})
+        for key in required + optional:
+            if key not in printed:
+                raise SizingError(f"{deck_path}: case {case_id} ({case.label()}) printed no {key}")
+        for key in required:
+            if printed[key] is None:
+                raise SizingError(f"{deck_path}: case {case_id} ({case.label()}): measure {key} failed")
+    return found
+
+
+# the whole sweep
+
+def run_jobs(jobs):
+    """Run (bench, cases) pairs, at most JOBS ngspice processes at once."""
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        futures = [pool.submit(bench.run, cases) for bench, cases in jobs]
+        return [future.result() for future in futures]
+
+
+def sweep(cell, driver_path, points, command):
+    folder = root() / "build" / "sizing" / cell
+    netlist_path = root() / "cells" / cell / f"{cell}.cdl"
+
+    def bench(point, variant_name):
+        name = point.name if variant_name == "chosen" else f"{variant_name}__{point.name}"
+        return Bench(cell, point, netlist_path, driver_path, folder / name, variant_name, command)
+
+    chosen = [bench(point, "chosen") for point in points]
+    cases = plan(chosen[0].latch)
+    summaries = [summarise(item.point, "chosen", results)
+                 for item, results in zip(chosen, run_jobs([(item, cases) for item in chosen]))]
+    worst = worst_point(summaries)
+    point = next(item for item in points if item.name == worst["point"])
+    others = [bench(point, name) for name in VARIANTS if name != "chosen"]
+    summaries += [summarise(point, item.variant, results)
+                  for item, results in zip(others, run_jobs([(item, cases) for item in others]))]
+    return {"generated_by": command, "cell": cell, "driver": str(driver_path), "worst_point": worst["point"],
+            "band_pct": BAND * 100, "charge_fc": strike.CHARGE * 1e15, "tau1_ps": strike.TAU1 * 1e12,
+            "tau2_ps": strike.TAU2 * 1e12, "summaries": summaries}
+
+
+def figure(value, digits=0):
+    if value is None:
+        return "none"
+    return f"{value:.{digits}f}"
+
+
+def table(outcome):
+    lines = [f"# Generated by `{outcome['generated_by']}`",
+             f"{outcome['cell']}, driver {outcome['driver']}, worst point {outcome['worst_point']}", ""]
+    for summary in outcome["summaries"]:
+        lines.append(f"{summary['point']} {summary['variant']}: {summary['failures']} failing, "
+                     f"{summary['dead']} dead, contest margin {summary['contest_margin_pct']:.1f}%, "
+                     f"pair margin {summary['pair_margin_pct']:.1f}%, live margin {summary['live_margin_pct']:.1f}% "
+                     f"of VDD, longest restore {figure(summary['longest_restore_ps'])} ps")
+        for case in summary["cases"]:
+            verdict = "pass" if case["pass"] else "FAIL"
+            if case["kind"] == "write":
+                lines.append(f"  write {case['value']}  {verdict}  nodes {figure(case['nodes_ps'])} ps  "
+                             f"Q {figure(case['output_ps'])} ps  worst offset {case['worst_offset_v']:.3f} V")
+            else:
+                live = "live" if case["live"] else "DEAD"
+                lines.append(f"  {case['node']} stored {case['value']}  {verdict}  {live}  "
+                             f"peak {case['peak_v']:.3f} V  others {case['others_v']:.3f} V ({case['others_node']})  "
+                             f"pair margin {case['pair_margin_v']:.3f} V  restore {figure(case['restore_ps'])} ps")
+        lines.append("")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=COMMAND, description="sizing runs of a DICE latch on its schematic")
+    parser.add_argument("cell")
+    parser.add_argument("--driver", help=f"schematic of {DRIVER} (default cells/{DRIVER}/{DRIVER}.cdl)")
+    parser.add_argument("--points", help="comma-separated operating points (default all six)")
+    args = parser.parse_args(sys.argv[1:] if argv is None else argv)
+    command = " ".join([COMMAND, *(sys.argv[1:] if argv is None else argv)])
+    driver = Path(args.driver) if args.driver else root() / "cells" / DRIVER / f"{DRIVER}.cdl"
+    points = POINTS
+    if args.points:
+        named = {point.name: point for point in POINTS}
+        unknown = [name for name in args.points.split(",") if name not in named]
+        if unknown:
+            print(f"sizing: no operating point {', '.join(unknown)}; known: {', '.join(named)}", file=sys.stderr)
+            return 2
+        points = [named[name] for name in args.points.split(",")]
+    try:
+        if not driver.is_file():
+            raise SizingError(f"{driver}: the schematic of the driver {DRIVER} is missing")
+        outcome = sweep(args.cell, driver, points, command)
+    except SizingError as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 2
+    folder = root() / "build" / "sizing" / args.cell
+    first = json.dumps({"generated_by": outcome["generated_by"]})[:-1]
+    rest = json.dumps({key: value for key, value in outcome.items() if key != "generated_by"}, indent=1)
+    (folder / "results.json").write_text(first + ",\n" + rest[2:] + "\n")
+    text = table(outcome)
+    (folder / "results.txt").write_text(text)
+    sys.stdout.write(text)
+    chosen = [summary for summary in outcome["summaries"] if summary["variant"] == "chosen"]
+    return 1 if any(summary["failures"] for summary in chosen) else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,7 @@
+* mw_inv_1 stand-in with the cell's sizes, so the sizing tests do not follow edits of its schematic
+.SUBCKT mw_inv_1 A VGND VNB VPB VPWR Y
+XMN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN2 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.55 l=0.15
+XMP2 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.55 l=0.15
+.ENDS mw_inv_1

@@ -1,0 +1,240 @@
+import re
+import subprocess
+
+import pytest
+
+from mosaic_warden.seu import strike
+from mosaic_warden.seu.sizing import (POINTS, STRIKE_NS, Bench, Case, Latch, SizingError, check_log,
+                                      contest_margin, gating_devices, judge_strike, judge_write, latch_of, latest,
+                                      read_netlist, read_output, variant, worst_point)
+
+from conftest import ROOT
+
+CASES = ROOT / "tests" / "cases" / "sizing"
+CELL = "mw_dicelatch_1"
+SCHEMATIC = ROOT / "cells" / CELL / f"{CELL}.cdl"
+STAND_IN = CASES / "mw_inv_1.cdl"
+DICE = Latch(("N1", "N2", "N3", "N4"), ("N2", "N4"), "D", "GATE", "Q")
+VDD = 1.8
+TT = next(point for point in POINTS if point.name == "tt_025C_1v80")
+
+# hand figures: t* = 5 x 100 x ln 20 / 95 = 15.767 ps, and
+# 50 fC / 95 ps x (exp(-0.15767) - exp(-3.1534)) = 0.52632 mA x (0.85413 - 0.04271) = 0.42707 mA
+PEAK_TIME_PS = 15.767
+PEAK_MA = 0.42707
+
+
+@pytest.fixture(autouse=True)
+def project_root(monkeypatch):
+    monkeypatch.setenv("MOSAIC_ROOT", str(ROOT))
+
+
+# the strike source in ngspice
+
+@pytest.fixture(scope="module")
+def strike_alone(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("strike")
+    deck = "\n".join(["* strike source into a held node",
+                      strike.source("istrike", "n", strike.values(0.1e-9, discharge=True)),
+                      "vsense n 0 0",
+                      ".control", "set num_threads=1", "tran 0.05p 1.5n 0 0.05p",
+                      "meas tran charge integ i(vsense) from=0 to=1.5n",
+                      "meas tran peak min i(vsense)",
+                      "meas tran moment min_at i(vsense)",
+                      'echo "R $&charge $&peak $&moment"', ".endc", ".end"]) + "\n"
+    (folder / "strike.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "strike.sp"], cwd=folder, capture_output=True, text=True)
+    match = re.search(r"^R (\S+) (\S+) (\S+)$", result.stdout, re.M)
+    assert match, result.stdout + result.stderr
+    return [float(value) for value in match.groups()]
+
+
+def test_strike_carries_its_charge(strike_alone):
+    charge = -strike_alone[0]
+    assert charge == pytest.approx(50e-15, rel=0.01)
+
+
+def test_strike_peak_is_the_formula(strike_alone):
+    _, peak, moment = strike_alone
+    assert -peak * 1e3 == pytest.approx(PEAK_MA, rel=0.01)
+    assert (moment - 0.1e-9) * 1e12 == pytest.approx(PEAK_TIME_PS, rel=0.05)
+    assert strike.peak_current() * 1e3 == pytest.approx(PEAK_MA, rel=1e-4)
+
+
+def test_wrong_sense_is_caught(tmp_path):
+    bench = Bench(CELL, TT, SCHEMATIC, STAND_IN, tmp_path)
+    with pytest.raises(SizingError, match=r"deck\.sp case c0 .*N2, which holds 1, did not move it toward 0"):
+        bench.run([Case("strike", 1, "N2", discharge=False)])
+
+
+# judging
+
+def strike_figures(**changed):
+    """N2 struck while 1 is stored: N2 holds 1 and falls to 0.2 V, N3 is pushed to 0.3 V."""
+    levels = DICE.levels(1)
+    figures = {}
+    for net, level in levels.items():
+        rail = VDD * level
+        figures[f"before_{net.lower()}"] = rail
+        figures[f"end_{net.lower()}"] = rail
+        figures[f"low_{net.lower()}"] = rail - 0.05 if level else 0.0
+        figures[f"high_{net.lower()}"] = rail if level else 0.05
+    figures.update(low_n2=0.2, high_n3=0.3, back=(STRIKE_NS + 0.4) * 1e-9)
+    figures.update(changed)
+    return figures
+
+
+def write_figures(**changed):
+    """1 written over 0."""
+    figures = {}
+    for net, level in DICE.levels(1).items():
+        figures[f"before_{net.lower()}"] = VDD * (1 - level)
+        figures[f"end_{net.lower()}"] = VDD * level
+    figures.update(t_n2=100e-12, t_n4=150e-12, t_q=200e-12)
+    figures.update(changed)
+    return figures
+
+
+def strike_on_n2(figures):
+    return judge_strike(DICE, "N2", 1, figures, VDD, "deck.sp case c0")
+
+
+@pytest.mark.parametrize("net, volts, passed", [
+    ("end_n3", 0.11 * VDD, False), ("end_n3", 0.09 * VDD, True),
+    ("end_n4", 0.89 * VDD, False), ("end_n4", 0.91 * VDD, True),
+    ("end_q", 0.89 * VDD, False), ("end_q", 0.91 * VDD, True)])
+def test_strike_pass_rule_at_its_limit(net, volts, passed):
+    assert strike_on_n2(strike_figures(**{net: volts}))["pass"] is passed
+
+
+@pytest.mark.parametrize("net, volts, passed", [
+    ("end_n1", 0.11 * VDD, False), ("end_n1", 0.09 * VDD, True),
+    ("end_q", 0.89 * VDD, False), ("end_q", 0.91 * VDD, True),
+    ("before_n2", 0.11 * VDD, False), ("before_n2", 0.09 * VDD, True)])
+def test_write_pass_rule_at_its_limit(net, volts, passed):
+    assert judge_write(DICE, 1, write_figures(**{net: volts}), VDD, "deck.sp case c1")["pass"] is passed
+
+
+@pytest.mark.parametrize("lowest, live", [(0.49 * VDD, True), (0.51 * VDD, False)])
+def test_live_at_half_vdd(lowest, live):
+    assert strike_on_n2(strike_figures(low_n2=lowest))["live"] is live
+
+
+@pytest.mark.parametrize("lowest, restore", [(0.89 * VDD, 400.0), (0.91 * VDD, 0.0)])
+def test_restore_counts_only_a_node_that_left_its_band(lowest, restore):
+    assert strike_on_n2(strike_figures(low_n2=lowest))["restore_ps"] == pytest.approx(restore)
+
+
+def test_restore_missing_after_a_return_fails():
+    with pytest.raises(SizingError, match="deck.sp case c0: N2 left its band"):
+        strike_on_n2(strike_figures(back=None))
+
+
+@pytest.mark.parametrize("n3, n1, farthest", [(0.3, 0.5, "N1"), (0.5, 0.3, "N3")])
+def test_largest_excursion_of_the_others(n3, n1, farthest):
+    result = strike_on_n2(strike_figures(high_n3=n3, high_n1=n1))
+    assert result["others_node"] == farthest
+    assert result["others_v"] == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("n1, n3, n4, margin", [(0.3, 0.6, 0.5, 0.4), (0.6, 0.3, 0.5, 0.4), (0.7, 0.8, 0.5, 0.2)])
+def test_pair_margin_takes_the_closest_pair(n1, n3, n4, margin):
+    result = strike_on_n2(strike_figures(high_n1=n1, high_n3=n3, low_n4=VDD - n4))
+    assert result["pair_margin_v"] == pytest.approx(margin)
+
+
+@pytest.mark.parametrize("times, last", [([300.0, 500.0], 500.0), ([500.0, 300.0], 500.0), ([300.0, None], None)])
+def test_latest_time(times, last):
+    assert latest(times) == last
+
+
+@pytest.mark.parametrize("n2, n4", [(100e-12, 150e-12), (150e-12, 100e-12)])
+def test_write_time_is_the_later_node(n2, n4):
+    assert judge_write(DICE, 1, write_figures(t_n2=n2, t_n4=n4), VDD, "deck")["nodes_ps"] == pytest.approx(150)
+
+
+def test_contest_margin_takes_the_largest_discharge_excursion():
+    cases = [{"held": 1, "others_v": 0.3}, {"held": 1, "others_v": 0.6}, {"held": 0, "others_v": 1.7}]
+    assert contest_margin(cases, VDD) == pytest.approx(0.3)
+    assert contest_margin(cases[::-1], VDD) == pytest.approx(0.3)
+
+
+def test_worst_point_order():
+    tight = {"point": "tight", "failures": 0, "contest_margin_pct": 10.0}
+    loose = {"point": "loose", "failures": 0, "contest_margin_pct": 30.0}
+    failing = {"point": "failing", "failures": 1, "contest_margin_pct": 40.0}
+    assert worst_point([tight, loose])["point"] == "tight"
+    assert worst_point([loose, tight])["point"] == "tight"
+    assert worst_point([tight, failing])["point"] == "failing"
+    assert worst_point([failing, tight])["point"] == "failing"
+
+
+# ngspice output
+
+def keys_of_one_strike():
+    case = Case("strike", 1, "N2")
+    required = sorted(key for key in strike_figures() if key != "back")
+    return {"c0": (case, required, ["back"])}
+
+
+def output(figures):
+    lines = [f"R c0 {key} {'' if value is None else f'{value:.6g}'}" for key, value in figures.items()]
+    return "\n".join(lines + ["R end"]) + "\n"
+
+
+def test_output_reads_back():
+    assert read_output(output(strike_figures()), "deck.sp", keys_of_one_strike())["c0"]["low_n2"] == 0.2
+
+
+def test_missing_measure_fails():
+    figures = strike_figures()
+    del figures["end_n3"]
+    with pytest.raises(SizingError, match=r"deck\.sp: case c0 \(strike N2, stored 1\) printed no end_n3"):
+        read_output(output(figures), "deck.sp", keys_of_one_strike())
+
+
+def test_failed_required_measure_fails():
+    with pytest.raises(SizingError, match=r"deck\.sp: .*measure low_n2 failed"):
+        read_output(output(strike_figures(low_n2=None)), "deck.sp", keys_of_one_strike())
+
+
+def test_deck_that_stops_early_fails():
+    text = output(strike_figures()).replace("R end\n", "")
+    with pytest.raises(SizingError, match=r"deck\.sp: ngspice stopped before the end"):
+        read_output(text, "deck.sp", keys_of_one_strike())
+
+
+def test_log_errors():
+    allowed = "Error: measure  back_c0  when(WHEN) : out of interval\nError: &back_c0: no such variable.\n"
+    check_log(allowed, 0, "deck.sp", "ngspice.log", {"back_c0"})
+    with pytest.raises(SizingError, match=r"deck\.sp: ngspice reported .*low_n2_c0"):
+        check_log("Error: measure  low_n2_c0  min : out of interval\n", 0, "deck.sp", "ngspice.log", {"back_c0"})
+    with pytest.raises(SizingError, match=r"deck\.sp: ngspice exited 1"):
+        check_log("", 1, "deck.sp", "ngspice.log", set())
+
+
+# netlists
+
+def test_garbled_netlist_fails_naming_the_file(tmp_path):
+    with pytest.raises(SizingError, match=re.escape(f"{CASES / 'garbled.cdl'} line 4: XMC23P names 3 nets")):
+        Bench(CELL, TT, CASES / "garbled.cdl", STAND_IN, tmp_path)
+
+
+def test_missing_driver_fails_naming_the_file(tmp_path):
+    with pytest.raises(SizingError, match=re.escape(f"{tmp_path / 'mw_inv_1.cdl'}: the schematic of the driver")):
+        Bench(CELL, TT, SCHEMATIC, tmp_path / "mw_inv_1.cdl", tmp_path)
+
+
+def test_roles_and_variants():
+    netlist = read_netlist(SCHEMATIC, CELL)
+    latch = latch_of(CELL, netlist)
+    assert latch.data_nodes == ("N2", "N4")
+    assert sorted(device.name for device in gating_devices(netlist, latch.nodes)) == ["XMF2", "XMF4", "XMH2", "XMH4"]
+    before = {device.name: dict(device.params)["w"] for device in netlist.devices}
+    after = {device.name: dict(device.params)["w"] for device in variant(netlist, latch.nodes, "cce_pmos_0p55").devices}
+    assert {name: width for name, width in after.items() if width != before[name]} == \
+        {"XMC12P": "0.55", "XMC23P": "0.55", "XMC34P": "0.55", "XMC41P": "0.55"}
+    doubled = variant(netlist, latch.nodes, "gating_2_fingers").devices
+    assert len(doubled) == len(netlist.devices) + 4
+    assert {device.name for device in doubled} - {device.name for device in netlist.devices} == \
+        {"XMF2_2", "XMF4_2", "XMH2_2", "XMH4_2"}

@@ -1,11 +1,13 @@
 # mosaic-warden
 
-mosaic-warden is a library of radiation-tolerant standard cells for SKY130, drawn for the rows of sky130_fd_sc_hd, together with a Python QA kit on klayout.db that checks whether a cell library is fit for a routed block. The centre of the library is the Hydra-DICE latch of *Design of Triple-Node-Upset Self-Recovery Latch in 32nm CMOS Technology*, re-sized for SKY130 and struck node by node on its extracted netlist. Every cell is drawn by our own layout script from our own PCells (`src/mosaic_warden/pcells`), and its LEF is written by Magic from that layout. The first cells are `mw_mux2_1`, a transmission-gate 2:1 mux with a buffered output, and `mw_einvp_1`, a tri-state inverter enabled by TE high.
+mosaic-warden is a library of radiation-tolerant standard cells for SKY130, drawn for the rows of sky130_fd_sc_hd, together with a Python QA kit on klayout.db that checks whether a cell library is fit for a routed block. The centre of the library is the Hydra-DICE latch of *Design of Triple-Node-Upset Self-Recovery Latch in 32nm CMOS Technology*, re-sized for SKY130 and struck node by node on its extracted netlist. Every cell is drawn by our own layout script from our own PCells (`src/mosaic_warden/pcells`), and its LEF is written by Magic from that layout. The cells so far are `mw_mux2_1`, a transmission-gate 2:1 mux with a buffered output, `mw_einvp_1`, a tri-state inverter enabled by TE high, the inverter `mw_inv_1`, and `mw_dicelatch_1`, a DICE latch that is transparent while GATE is high.
 
 | Cell | Function | Sites | Area (um2) | Kit cell | Kit area (um2) |
 |---|---|---|---|---|---|
 | `mw_mux2_1` | X = S ? A1 : A0 | 9 | 11.2608 | `sky130_fd_sc_hd__mux2_1` | 11.2608 |
 | `mw_einvp_1` | Z = !A while TE is high | 4 | 5.0048 | `sky130_fd_sc_hd__einvp_1` | 6.256 |
+| `mw_inv_1` | Y = !A | 3 | 3.7536 | `sky130_fd_sc_hd__inv_1` | 3.7536 |
+| `mw_dicelatch_1` | Q = D while GATE is high, held while GATE is low | 26 | 32.5312 | `sky130_fd_sc_hd__dlxtp_1` | 15.0144 |
 
 Our areas are the `area_um2` figures of the signoff run recorded in `reports/ci_budget.md`. The kit's areas are those of its Liberty.
 
@@ -32,6 +34,8 @@ The views can be built one kind at a time:
 | `make datasheets` | the side-by-side bench against the kit cells and the datasheets, into `build/datasheets` |
 | `make block` | the routed block of `block/`, into `build/block` |
 
+The sizing runs of the DICE latch on its schematic (*DICE latch sizing* in `doc/`) are `.venv/bin/python -m mosaic_warden.seu.sizing mw_dicelatch_1`, with decks and results in `build/sizing`.
+
 Every generated view is written under `build/` and never over a committed file. The committed copies (`lef/`, `lib/`, the Verilog models and datasheets in `cells/CELL/`) are held equal to the built ones by signoff's rebuilt check, so after a change copy the built file over the committed one. `make clean` removes `build/`.
 
 ## Layout
@@ -41,6 +45,8 @@ Every generated view is written under `build/` and never over a committed file. 
 | `cells/CELL/` | definition (`cell.toml`), schematic (`CELL.cdl`), layout script (`CELL.py`), Verilog model, datasheet |
 | `src/mosaic_warden/characterise/` | the characteriser, Liberty reader and writer, and the specify writer |
 | `src/mosaic_warden/compare.py`, `datasheet.py` | the side-by-side bench against the kit cells and the datasheet writer |
+| `src/mosaic_warden/devices.py` | the core, gating and periphery transistors of a latch schematic |
+| `src/mosaic_warden/seu/` | the strike source and the sizing runs of the latches |
 | `src/mosaic_warden/tech.py` | SKY130 layers, rules, row bands and our row plan |
 | `src/mosaic_warden/pcells/` | PCells: MOS finger stack, poly contact, contact arrays, row frame with rails, taps |
 | `magic/lef.tcl` | Magic script that writes a cell's LEF |
