@@ -85,8 +85,9 @@ Latches
 A cell with a ``[latch]`` table in its ``cell.toml`` gets a deck of its own. Every run of it
 starts with GATE high, so that the operating point at time zero is the transparent latch and
 never a stored state picked by the solver. Its inputs are PWL sources with a fixed number of
-points, altered for each run, and the transient step is capped at 10 ps. A cap that grows
-with the ramp put the D to Q delay 13% short at a 0.5 ns slew.
+points, altered for each run, and the transient step is capped at 10 ps. In a setup run on
+the schematic at tt with both slews at 0.5 ns, a cap that grew with the ramp put the D to Q
+delay further from a run capped at 2 ps than signoff's arcs check allows.
 
 .. list-table::
    :header-rows: 1

@@ -155,8 +155,9 @@ Results
 
 Every figure in this section comes from run S1, which is
 ``.venv/bin/python -m mosaic_warden.seu.sizing mw_dicelatch_1`` run on 2026-12-20 on the
-working tree of commit 0aac836 with this issue's schematic. The driver was this issue's
-schematic of ``mw_inv_1``. Run S1 took 46 s of wall time for eight decks.
+working tree of commit 0aac836 with the schematics of ``mw_dicelatch_1`` and of its driver
+``mw_inv_1`` as committed in c96dd54. Run S1 took 46 s of wall time for eight decks. The same
+command on commit c96dd54 wrote an identical ``results.txt``.
 
 Every write passed and every strike was live and passed at all six points. No case failed,
 so there is no listed miss.

@@ -86,7 +86,7 @@ def rc_search(deck, seed_ns):
 
 
 def rc_boundary():
-    """The pulse, by hand: an RC's response to straight ramps, summed, equals VDD/2 at GATE's falling 50%."""
+    """The pulse in closed form: the RC response to straight ramps, summed, reaches VDD/2 at GATE's falling 50%."""
     rc, edge, vdd = 0.501, ramp(0.01), 1.8
 
     def at_fall(gap):
