@@ -12,7 +12,7 @@ Run: `.ci/run` on a fresh clone of commit c96dd54, under `taskset -c 0,1` (2 cor
 | test | pytest, 298 tests, with the second-deck ngspice runs | 158 s | 2 min |
 | signoff | `make`, which finds everything built and runs `signoff run signoff/mosaic.toml` whole | 40 s | not set |
 
-The DICE latch takes most of the lib stage. Its deck runs about 400 transient runs a corner, most of them in the setup, hold and pulse-width searches, and took 95 s at tt and 110 s at ss on one core in a run on the schematic. The test stage is over its budget by 38 s. In a later `pytest --durations=12` run on 2 cores of the same commit, the new ngspice tests of the latch took about 57 s between them: the bench's switch-latch case 17 s, the second deck 13 s, each of the two searches on an RC 8.5 s, and the sizing bench's sense check 9.6 s.
+The DICE latch takes most of the lib stage. Its deck runs about 400 transient runs a corner, most of them in the setup, hold and pulse-width searches, and took 95 s at tt and 110 s at ss on one core in a run on the schematic. The test stage is over its budget by 38 s. In a later `pytest --durations=12` run on 2 cores on commit c563221, whose code is that of c96dd54, the new ngspice tests of the latch took about 57 s between them: the bench's switch-latch case 17 s, the second deck 13 s, each of the two searches on an RC 8.5 s, and the sizing bench's sense check 9.6 s.
 
 Signoff runs its checks side by side, so their times add up to more than the stage. Seconds per check, from `build/signoff/mosaic/report.json` of the same run:
 
