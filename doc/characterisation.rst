@@ -150,4 +150,7 @@ does not simulate at every state are compared once with a deck written apart fro
 characteriser in ``tests/test_second_deck.py``. Signoff compares setup, hold and pulse
 width only roughly (the cell must work at the stated limit and be disturbed 30% short of it),
 so ``tests/test_latch_second_deck.py`` runs the first entry of each again in a deck of its
-own: the latch must store at the limit and must not 5 ps short of it.
+own. At the limit the latch must meet its definition, and 5 ps short of it it must not: the
+hold case loses its value there, and the setup and pulse-width cases store late, with more
+than 10% push-out. That they still store is kept as two expected failures, because a reading
+of "fails to store" word for word would ask for a loss of the value.

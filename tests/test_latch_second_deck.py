@@ -82,6 +82,19 @@ def test_setup_stores_at_the_limit_and_not_just_past_it(figures):
     assert not stores(figures["setup_past"], figures["setup_far"], figures["setup_past_end"]), figures
 
 
+# Listed misses: taken word for word, a case just past the setup time or the pulse width would
+# lose the value. Both limits are set at 10% delay push-out, the kit's definition, so 5 ps short of
+# them the latch still stores, only late (12.9% and 12.4% push-out in the first run at c96dd54).
+@pytest.mark.xfail(strict=True, reason="setup is bounded by 10% push-out; 5 ps short of it the latch stores late")
+def test_setup_just_past_loses_the_value(figures):
+    assert figures["setup_past_end"] < (1 - GLITCH) * VDD, figures
+
+
+@pytest.mark.xfail(strict=True, reason="the pulse width is bounded by 10% push-out; 5 ps short of it the latch stores late")
+def test_pulse_just_short_loses_the_value(figures):
+    assert figures["pulse_past_end"] < (1 - GLITCH) * VDD, figures
+
+
 def test_hold_keeps_the_value_at_the_limit_and_not_just_past_it(figures):
     assert figures["hold_at_peak"] < GLITCH * VDD, figures
     assert figures["hold_past_peak"] >= GLITCH * VDD, figures
