@@ -232,13 +232,10 @@ class LatchDeck(Deck):
         evaluate_delay()
         self.lines += [f"let {name} = delay", "destroy all", f'echo "R {name} delay $&{name}"']
 
-    def setup_times(self, value, slew, related):
-        """D's 50% at a fixed time, the enable's falling 50% at that time plus gap."""
-        moved = START_NS + 2 * ramp(related) + ramp(slew) + PRE_NS
-        return moved, ("gap", moved)
-
     def setup_run(self, value, slew, related, limit=None):
-        moved, closing = self.setup_times(value, slew, related)
+        # D's 50% at a fixed time, GATE's falling 50% a gap after it
+        moved = START_NS + 2 * ramp(related) + ramp(slew) + PRE_NS
+        closing = ("gap", moved)
         self.waveform(self.data, 1 - value, [(moved, value, slew)])
         self.waveform(self.enable, 1, [(closing, 0, related)])
         self.tran_until(("gap", moved + ramp(related) + ramp(slew) + POST_NS), max(slew, related))

@@ -2,7 +2,6 @@
 
 import argparse
 import json
-import os
 import re
 import subprocess
 import sys
@@ -11,6 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..build import BuildError, definition, root
+from ..characterise.deck import NetlistError, models
 from . import strike
 
 COMMAND = "python -m mosaic_warden.seu.sizing"
@@ -508,13 +508,10 @@ class Bench:
         return "\n".join(lines) + "\n", keys
 
     def model_path(self):
-        pdk = os.environ.get("PDK_ROOT")
-        if not pdk:
-            raise SizingError(f"{self.deck_path}: PDK_ROOT is not set, so the kit's models cannot be found")
-        path = Path(pdk) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-        if not path.is_file():
-            raise SizingError(f"{path}: the kit's combined models are missing")
-        return path
+        try:
+            return models()
+        except NetlistError as error:
+            raise SizingError(f"{self.deck_path}: {error}") from None
 
     def netlist_file(self):
         if self.variant == "chosen":
