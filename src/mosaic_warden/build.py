@@ -91,8 +91,15 @@ def main(argv=None):
     if argv and argv[0] == "specify":
         from .characterise.specify import main as specify
         return specify(argv[1:])
+    if argv and argv[0] == "strike":
+        from .seu.campaign import main as strike
+        return strike(argv[1:])
+    if argv and argv[0] == "write":
+        from .seu.write import main as write
+        return write(argv[1:])
     if len(argv) < 2 or argv[0] not in ("gds", "lef", "views"):
-        print("usage: mosaic-warden {gds|lef|views} CELL... | characterise CELL CORNER | liberty CORNER | specify CELL",
+        print("usage: mosaic-warden {gds|lef|views} CELL... | characterise CELL CORNER | liberty CORNER | specify CELL "
+              "| strike CELL | write CELL",
               file=sys.stderr)
         return 2
     try:

@@ -65,6 +65,35 @@ def models():
     return path
 
 
+def section_lines(section, path=None):
+    """The cards of one section of the kit's model library, with whole paths and inner sections written out.
+
+    ngspice takes several seconds to read a section through .lib, and well under one through these cards.
+    """
+    path = Path(path or models())
+    text = path.read_text(errors="replace")
+    found = re.search(rf"^\.lib\s+{re.escape(section)}\s*$(.*?)^\.endl\b", text, re.M | re.S | re.I)
+    if not found:
+        raise NetlistError(f"{path}: no section {section}")
+    lines = []
+    for line in found.group(1).splitlines():
+        words = [word.strip("\"'") for word in line.split()]
+        if not words or line.startswith("*"):
+            continue
+        if words[0].lower() == ".lib" and len(words) == 3:
+            lines += section_lines(words[2], path.parent / words[1])
+        elif words[0].lower() == ".include" and len(words) == 2:
+            included = path.parent / words[1]
+            if not included.is_file():
+                raise NetlistError(f"{path}: section {section} includes {included}, which is missing")
+            lines.append(f'.include "{included}"')
+        elif words[0].lower() == ".param":
+            lines.append(line.strip())
+        else:
+            raise NetlistError(f"{path}: section {section} holds {line.strip()!r}, which is no .param, .include or .lib")
+    return lines
+
+
 class Deck:
     def __init__(self, cell: Cell, netlist, corner):
         self.cell = cell

@@ -36,6 +36,15 @@ The views can be built one kind at a time:
 
 The sizing runs of the DICE latch on its schematic (*DICE latch sizing* in `doc/`) are `.venv/bin/python -m mosaic_warden.seu.sizing mw_dicelatch_1`, with decks and results in `build/sizing`.
 
+The strike campaign and the write bench (*Strike study* in `doc/`) run inside `signoff run` as the benches `seu_dice` and `write_dice`, at every corner on the extracted netlist. They can also be run alone at a corner of the specification, with their decks, logs and per-case tables in `build/seu/CELL/CORNER`:
+
+| Command | What it does |
+|---|---|
+| `.venv/bin/mosaic-warden strike mw_dicelatch_1 --corner tt_025C_1v80` | every single, pair and triple of storage nodes and every periphery net, struck at both stored values |
+| `.venv/bin/mosaic-warden strike mw_dicelatch_1 --corner tt_025C_1v80 --cases N1+N3/0,P2B/1` | the named cases alone (struck nets, then the stored value) |
+| `.venv/bin/mosaic-warden write mw_dicelatch_1 --corner tt_025C_1v80` | each value written over the other with D driven by `mw_inv_1` |
+| `.venv/bin/python -m mosaic_warden.seu.summary build/signoff/mosaic/spec --run RUN` | `reports/strike_summary.md` from the benches of a signoff run |
+
 Every generated view is written under `build/` and never over a committed file. The committed copies (`lef/`, `lib/`, the Verilog models and datasheets in `cells/CELL/`) are held equal to the built ones by signoff's rebuilt check, so after a change copy the built file over the committed one. `make clean` removes `build/`.
 
 ## Layout
@@ -46,12 +55,12 @@ Every generated view is written under `build/` and never over a committed file. 
 | `src/mosaic_warden/characterise/` | the characteriser, Liberty reader and writer, and the specify writer |
 | `src/mosaic_warden/compare.py`, `datasheet.py` | the side-by-side bench against the kit cells and the datasheet writer |
 | `src/mosaic_warden/devices.py` | the core, gating and periphery transistors of a latch schematic |
-| `src/mosaic_warden/seu/` | the strike source and the sizing runs of the latches |
+| `src/mosaic_warden/seu/` | the strike source, the strike campaign, the write bench, the strike summary and the sizing runs of the latches |
 | `src/mosaic_warden/tech.py` | SKY130 layers, rules, row bands and our row plan |
 | `src/mosaic_warden/pcells/` | PCells: MOS finger stack, poly contact, contact arrays, row frame with rails, taps |
 | `magic/lef.tcl` | Magic script that writes a cell's LEF |
 | `lef/`, `lib/` | committed LEF and Liberty views, and the `mw_dbl` site |
 | `block/` | the routed block: structural netlist, constraints and flow configuration |
 | `signoff/` | `mosaic.toml`, the locked `mosaic.limits.toml` and the open items in `pending` |
-| `doc/` | design notes and the design review table |
-| `reports/` | short committed reports |
+| `doc/` | design notes, the strike study and the design review table |
+| `reports/` | short committed reports: CI stage times and the strike summary |
