@@ -32,9 +32,12 @@ its findings. They were not run again here.
        in DICE). A write bench drives D from ``mw_inv_1`` at every corner.
      - ``mw_dicelatch_1`` has a footer and a header on each D-class node. Its schematic
        writes both values with D driven by an inverter of ``mw_inv_1``'s size at tt, ss, sf
-       and fs (the sizing run of *DICE latch sizing*). The locked rows ``dice_write``,
-       ``hydra_write`` and ``hydramux_write`` stay open as ``release:bench:write_*`` and
-       ``mosaic:spec:*_write`` until the write benches run on the extracted netlists.
+       and fs (the sizing run of *DICE latch sizing*). On the extracted netlists, the write
+       bench ``write_dice`` drives D through ``mw_inv_1`` and writes both values at both
+       locked corners, and the row ``dice_write`` passes in the signoff run of ``.ci/run`` on
+       commit 726e041 (*Strike study*, section Writing with a real driver).
+       ``hydra_write`` and ``hydramux_write`` stay open as ``release:bench:write_hydra*`` and
+       ``mosaic:spec:hydra*_write`` until those latches are built.
    * - R2
      - high
      - One strike on a single GATE_B net opens all eight transmission gates for about 0.4 ns
@@ -44,10 +47,13 @@ its findings. They were not run again here.
        phase pair per transmission gate in DICE. D goes to the complement after GATE falls in
        every case, and every periphery net is struck alone.
      - ``mw_dicelatch_1`` makes one phase pair from GATE for each transmission gate, with
-       that gate's footer and header on it. The locked rows ``*_periphery_strikes`` and
-       ``dice_periphery_failures`` stay open as ``release:bench:seu_*`` until the strike
-       campaign strikes every periphery net. Case 1 of the second review below extends this
-       to the Hydra rows.
+       that gate's footer and header on it. The strike campaign ``seu_dice`` moves D to the
+       complement after GATE falls in every case and strikes each of the ten periphery nets
+       alone at both values. All 20 cases recover at both corners, and the rows
+       ``dice_periphery_strikes`` and ``dice_periphery_failures`` pass in the signoff run of
+       ``.ci/run`` on commit 726e041 (*Strike study*). The Hydra rows stay open as
+       ``release:bench:seu_hydra*`` until those latches are built. Case 1 of the second
+       review below extends this to them.
    * - R3
      - high
      - The strike campaign overruns CI: 5,624 runs at two corners plus a fault that reruns
@@ -56,8 +62,11 @@ its findings. They were not run again here.
        the strike, cases are batched per ngspice process, and a case may cost 0.2 s of one
        core. The CCE-removal fault strikes only the 196 triples that touch the removed CCE,
        at tt.
-     - Open as ``release:bench:seu_*`` and ``release:fault:cce_removal``. The stage times in
-       ``reports/ci_budget.md`` are to be extended with these benches.
+     - The campaign of ``seu_dice`` runs this way (*Strike study*, sections How the bench
+       runs and Cost), except that each case starts from an operating point with GATE high
+       and reaches the hold state 0.19 ns into the run. Run C1 of ``reports/ci_budget.md``
+       gives the benches' share of the signoff stage on 2 cores. The Hydra campaigns and
+       ``release:fault:cce_removal`` stay open.
    * - R4
      - high
      - Characterisation overruns CI: one process per table with 4 s of model loading each,
@@ -147,8 +156,10 @@ and onto the pending list.
        periphery cases out, as ``strikes`` does.
      - ``failures`` counts the distinct failing cases of every kind. Our own rows hold
        ``periphery_failures`` of both Hydra cells to zero as well.
-     - Rows ``hydra_periphery_failures`` and ``hydramux_periphery_failures``; open as
-       ``release:case:failures_sum``.
+     - Rows ``hydra_periphery_failures`` and ``hydramux_periphery_failures``, open until
+       those latches are built. The campaign prints ``failures`` as the count of every failing
+       case of every kind, and ``tests/test_strike.py`` holds it to the sum of the classes
+       with a failing case in each.
    * - 2
      - medium
      - The DICE ``nodes`` figure measures only CCE neighbours, so N1 beside N3 (or N2 beside

@@ -75,21 +75,33 @@ def test_batches_deal_every_case_once():
 
 
 def test_the_deck_arms_each_strike_at_a_breakpoint_with_the_stated_charge(dice, tmp_path):
-    deck = campaign.Deck(dice, tmp_path / "header.spice", SCHEMATIC, VDD)
+    deck = campaign.Deck(dice, tmp_path / "header.spice", SCHEMATIC, VDD, 0)
     text, keys = deck.text([Case("pair", 0, ("N1", "N3"))])
-    assert list(keys) == ["q0", "q1", "c0"]
+    assert list(keys) == ["q", "c0"]
     step = strike.CHARGE / (strike.TAU2 - strike.TAU1)
-    assert f"alter @istrike_n1[exp] = [ 0 {step:.7g} 1.7e-09 5e-12 1.7e-09 1e-10 ]" in text
-    assert f"alter @istrike_n1[exp] = [ 0 {-step:.7g} 1.7e-09 5e-12 1.7e-09 1e-10 ]" in text
+    assert f"alter @istrike_n1[exp] = [ 0 {step:.7g} 1.02e-09 5e-12 1.02e-09 1e-10 ]" in text
+    assert f"alter @istrike_n1[exp] = [ 0 {-step:.7g} 1.02e-09 5e-12 1.02e-09 1e-10 ]" in text
     assert "alter @istrike_n2[exp] = [ 0 0 0 5e-12 0 1e-10 ]" in text
-    assert "tran 1p 6.72e-09 0 10p" in text
-    # the strike time is a corner of the GATE source, where ngspice breaks
-    assert "1.7e-09 0 6.72e-09 0 ]" in text
-    # D moves 1 ns before the strike, after GATE has fallen
-    assert "alter @vdata[pwl] = [ 0 0 7e-10 0 8.666667e-10 1.8 ]" in text
-    # the sense comes from the quiet run of the same value
-    assert "if $held_n1_0" in text and "let held_p2b_0 = before_p2b_q0 gt 0.9" in text
+    assert "tran 1p 6.04e-09 0 10p" in text
+    # GATE is low throughout, with a corner at the strike, where ngspice breaks
+    assert "venable GATE 0 pwl(0 0 1.02e-09 0 6.04e-09 0)" in text
+    # the hold state of 0 is the operating point, and D moves 1 ns before the strike
+    assert ".nodeset v(xdut.n1)=1.8 v(xdut.n2)=0 v(xdut.n3)=1.8 v(xdut.n4)=0" in text
+    assert "vdata D 0 pwl(0 0 2e-11 0 1.866667e-10 1.8)" in text
+    # the sense comes from the quiet run
+    assert "if $held_n1" in text and "let held_p2b = before_p2b_q gt 0.9" in text
     assert "istrike_q q 0 exp(" in text and "istrike_p2 xdut.p2 0 exp(" in text
+    with pytest.raises(CampaignError, match="stored value 0 got the cases N1/1"):
+        deck.text([Case("single", 1, ("N1",))])
+
+
+def test_each_process_holds_one_stored_value(dice):
+    cases = campaign.plan(dice)
+    groups = campaign.value_batches(cases, 4)
+    assert [value for value, _ in groups] == [0, 0, 1, 1]
+    assert all(case.value == value for value, share in groups for case in share)
+    assert sorted(case.label for _, share in groups for case in share) == sorted(case.label for case in cases)
+    assert [value for value, _ in campaign.value_batches(cases, 1)] == [0, 1]
 
 
 # judging one case
@@ -120,7 +132,7 @@ def verdict(latch, case, **changed):
 
 
 def test_a_case_that_ends_on_its_rails_passes(dice):
-    result = verdict(dice, Case("single", 0, ("N1",)), back_n1=2.1e-9)
+    result = verdict(dice, Case("single", 0, ("N1",)), back_n1=1.42e-9)
     assert result.status == "pass" and result.live
     assert result.restore_ns == pytest.approx(0.4)
 
@@ -181,11 +193,11 @@ def test_a_missing_measure_or_an_aborted_run_is_a_failure(dice):
 
 def test_the_restore_time_is_the_last_return_of_any_node(dice):
     case = Case("pair", 0, ("N1", "N2"))
-    early_first = verdict(dice, case, back_n1=2.0e-9, back_n4=2.5e-9)
-    late_first = verdict(dice, case, back_n1=2.5e-9, back_n4=2.0e-9)
+    early_first = verdict(dice, case, back_n1=1.32e-9, back_n4=1.82e-9)
+    late_first = verdict(dice, case, back_n1=1.82e-9, back_n4=1.32e-9)
     assert early_first.restore_ns == pytest.approx(0.8) == late_first.restore_ns
     # a node that went past its own rail counts from its return through the outer edge
-    beyond = verdict(dice, case, back_n1=2.0e-9, away_n3=2.6e-9)
+    beyond = verdict(dice, case, back_n1=1.32e-9, away_n3=1.92e-9)
     assert beyond.restore_ns == pytest.approx(0.9)
 
 

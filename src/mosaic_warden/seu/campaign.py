@@ -23,9 +23,7 @@ SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
 
 BAND = 0.10
 SLEW_NS = 0.1
-# at ss_100C_1v60 the phase nets are within 10% of their rails 0.45 ns after GATE starts to fall
-GATE_FALL_NS = 0.02
-D_MOVE_NS = 0.7
+D_MOVE_NS = 0.02
 STRIKE_NS = D_MOVE_NS + 1.0
 DURING_NS = 1.0
 SETTLE_NS = 5.0
@@ -150,6 +148,17 @@ def batches(cases, count):
     return [cases[index::count] for index in range(count)]
 
 
+def value_batches(cases, jobs):
+    """(value, cases) of each process: every process holds one stored value, so that its operating point is
+    that value's hold state."""
+    groups = []
+    for value in (0, 1):
+        share = [case for case in cases if case.value == value]
+        if share:
+            groups += [(value, group) for group in batches(share, max(1, jobs // 2))]
+    return groups
+
+
 # the deck
 
 def seconds(ns):
@@ -182,13 +191,14 @@ class Timing:
 
 
 class Deck:
-    """One ngspice process: the quiet run of each value, then its share of the cases."""
+    """One ngspice process over cases of one stored value: the quiet run, then each case."""
 
-    def __init__(self, latch, header, netlist, vdd, charge=strike.CHARGE, title=COMMAND):
+    def __init__(self, latch, header, netlist, vdd, value, charge=strike.CHARGE, title=COMMAND):
         self.latch = latch
         self.header = Path(header).resolve()
         self.netlist = Path(netlist).resolve()
         self.vdd = vdd
+        self.value = value
         self.charge = charge
         self.title = title
         self.timing = Timing()
@@ -201,16 +211,16 @@ class Deck:
     def source_name(self, net):
         return f"istrike_{net.lower()}"
 
-    def sign_name(self, net, value):
-        return f"held_{net.lower()}_{value}"
+    def sign_name(self, net):
+        return f"held_{net.lower()}"
 
-    def drive_lines(self, value):
-        timing, vdd = self.timing, self.vdd
-        ramp = timing.ramp_ns
-        gate = [(0, vdd), (GATE_FALL_NS, vdd), (GATE_FALL_NS + ramp, 0.0),
-                (timing.strike_ns, 0.0), (timing.stop_ns, 0.0)]
-        data = [(0, value * vdd), (D_MOVE_NS, value * vdd), (D_MOVE_NS + ramp, (1 - value) * vdd)]
-        return [f"alter @vdata[pwl] = [ {pwl(data)} ]", f"alter @venable[pwl] = [ {pwl(gate)} ]"]
+    def source_lines(self):
+        """GATE low throughout, with a corner at the strike so that ngspice breaks there, and D moving to the
+        complement of the stored value."""
+        timing, vdd, value = self.timing, self.vdd, self.value
+        gate = [(0, 0.0), (timing.strike_ns, 0.0), (timing.stop_ns, 0.0)]
+        data = [(0, value * vdd), (D_MOVE_NS, value * vdd), (D_MOVE_NS + timing.ramp_ns, (1 - value) * vdd)]
+        return [f"vdata {self.latch.data} 0 pwl({pwl(data)})", f"venable {self.latch.enable} 0 pwl({pwl(gate)})"]
 
     def strike_lines(self, case):
         """Quiet every source, then arm the struck ones by the level their net had in the quiet run."""
@@ -222,7 +232,7 @@ class Deck:
                 lines.append(strike.alter(name, strike.quiet()))
                 continue
             start = self.timing.strike_ns * 1e-9
-            lines += [f"if ${self.sign_name(net, case.value)}",
+            lines += [f"if ${self.sign_name(net)}",
                       "  " + strike.alter(name, strike.values(start, True, self.charge)),
                       "else",
                       "  " + strike.alter(name, strike.values(start, False, self.charge)),
@@ -231,7 +241,7 @@ class Deck:
 
     def case_lines(self, case, case_id):
         timing = self.timing
-        lines = [f'echo "C {case_id}"', *self.drive_lines(case.value), *self.strike_lines(case),
+        lines = [f'echo "C {case_id}"', *self.strike_lines(case),
                  f"tran 1p {seconds(timing.stop_ns)} 0 {MAX_STEP_PS}p"]
         keys = []
 
@@ -271,33 +281,35 @@ class Deck:
         if case.kind == "quiet":
             half = self.vdd / 2
             for net in self.latch.strikeable():
-                lines += [f"let {self.sign_name(net, case.value)} = before_{net.lower()}_{case_id} gt {half:.6g}",
-                          f"set {self.sign_name(net, case.value)} = $&{self.sign_name(net, case.value)}"]
+                lines += [f"let {self.sign_name(net)} = before_{net.lower()}_{case_id} gt {half:.6g}",
+                          f"set {self.sign_name(net)} = $&{self.sign_name(net)}"]
         lines += ["rusage everything", "destroy all"]
         return lines, keys
 
     def text(self, cases):
-        """The deck and {case id: (case, measure keys)}; the quiet runs come first as q0 and q1."""
+        """The deck and {case id: (case, measure keys)}; the quiet run comes first, as q."""
         latch = self.latch
+        other = [case.label for case in cases if case.value != self.value]
+        if other:
+            raise CampaignError(f"a deck of stored value {self.value} got the cases {', '.join(other)}")
         body, keys = [], {}
-        for value in (0, 1):
-            quiet = Case("quiet", value)
-            lines, measured = self.case_lines(quiet, f"q{value}")
+        for index, case in enumerate([Case("quiet", self.value), *cases]):
+            case_id = f"c{index - 1}" if index else "q"
+            lines, measured = self.case_lines(case, case_id)
             body += lines
-            keys[f"q{value}"] = (quiet, measured)
-        for index, case in enumerate(cases):
-            lines, measured = self.case_lines(case, f"c{index}")
-            body += lines
-            keys[f"c{index}"] = (case, measured)
+            keys[case_id] = (case, measured)
 
-        nets = {latch.data: "vdata", latch.enable: "venable"}
-        lines = [f"* {self.title}: {latch.name}, {len(cases)} strike cases",
+        # the operating point is the hold state of the stored value, which the node set picks
+        levels = latch.levels(self.value)
+        nodeset = " ".join(f"v(xdut.{node.lower()})={levels[node] * self.vdd:g}" for node in latch.nodes)
+        lines = [f"* {self.title}: {latch.name}, stored {self.value}, {len(cases)} strike cases",
                  f'.include "{self.header}"',
                  f'.include "{self.netlist}"',
                  ".option noinit",
                  f"vpwr VPWR 0 {self.vdd:g}", f"vpb VPB 0 {self.vdd:g}", "vgnd VGND 0 0", "vnb VNB 0 0",
-                 *(f"{source} {net} 0 pwl(0 0 1 0)" for net, source in nets.items()),
-                 f"xdut {' '.join(latch.ports)} {latch.name}"]
+                 *self.source_lines(),
+                 f"xdut {' '.join(latch.ports)} {latch.name}",
+                 f".nodeset {nodeset}"]
         # the sources sit on the flattened names (xdut.n1), which ngspice joins to the cell's own nets
         lines += [strike.source(self.source_name(net), self.probe(net)[2:-1], strike.quiet())
                   for net in latch.strikeable()]
@@ -521,31 +533,33 @@ def ngspice(path):
 
 def campaign(latch, cases, header, netlist, vdd, folder, jobs, charge=strike.CHARGE):
     """Results of every case, and the process time of the whole run."""
-    deck = Deck(latch, header, netlist, vdd, charge)
-    groups = batches(cases, jobs)
+    groups = value_batches(cases, jobs)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with ThreadPoolExecutor(max_workers=len(groups)) as pool:
-        done = list(pool.map(lambda item: run_batch(deck, item[1], folder / f"batch{item[0]}"), enumerate(groups)))
+
+    def run(index):
+        value, share = groups[index]
+        return run_batch(Deck(latch, header, netlist, vdd, value, charge), share, folder / f"batch{index}")
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        done = list(pool.map(run, range(len(groups))))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
 
     results, problems = [], []
-    for keys, output, returncode, log in done:
+    for (value, _), (keys, output, returncode, log) in zip(groups, done):
         where = str(log)
         if returncode != 0:
             problems.append(f"{log}: ngspice exited {returncode}")
         if not output.ended:
             problems.append(f"{log}: ngspice stopped before the end of its deck")
-        held = {}
-        for value in (0, 1):
-            if f"q{value}" in output.aborted:
-                raise CampaignError(f"{where}: the quiet run of value {value} stopped: {output.aborted[f'q{value}']}")
-            held[value] = quiet_levels(latch, output.figures.get(f"q{value}", {}), vdd, value, where)
+        if "q" in output.aborted:
+            raise CampaignError(f"{where}: the quiet run of value {value} stopped: {output.aborted['q']}")
+        held = quiet_levels(latch, output.figures.get("q", {}), vdd, value, where)
         for case_id, (case, measured) in keys.items():
             if case.kind == "quiet":
                 continue
-            result = judge(latch, case, output.figures.get(case_id, {}), measured, held[case.value], vdd,
-                           deck.timing, output.aborted.get(case_id))
+            result = judge(latch, case, output.figures.get(case_id, {}), measured, held, vdd,
+                           Timing(), output.aborted.get(case_id))
             result.cost_s = output.costs.get(case_id)
             results.append(result)
     order = {case: index for index, case in enumerate(cases)}

@@ -15,8 +15,9 @@ DRIVER = "mw_inv_1"
 DRIVER_PINS = ("A", "Y", "VGND", "VNB", "VPB", "VPWR")
 
 SLEW_NS = 0.1
-GATE_FALL_NS = campaign.GATE_FALL_NS
-D_MOVE_NS = campaign.D_MOVE_NS
+# at ss_100C_1v60 the phase nets are within 10% of their rails 0.45 ns after GATE starts to fall
+GATE_FALL_NS = 0.02
+D_MOVE_NS = 0.7
 OPEN_NS = D_MOVE_NS + 1.0
 PULSE_NS = 1.0
 SETTLE_NS = 2.0

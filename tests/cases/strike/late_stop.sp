@@ -3,4 +3,4 @@
 bmem mem 0 i = v(xdut.n1) < -0.5 ? -0.1 : 0
 cmem mem 0 1p
 rmem mem 0 1g
-bbreak xdut.n2 0 i = time > 6.705e-9 && v(mem) > 0.5 ? 1e30 : 0
+bbreak xdut.n2 0 i = time > 6.025e-9 && v(mem) > 0.5 ? 1e30 : 0
