@@ -217,5 +217,7 @@ measured on the GDS by ``tests/test_dice_layout.py``:
 
 The cell passes signoff's drc, abutment, lvs, pex, lef, original, logic, liberty and arcs
 checks at both corners in the run of ``reports/ci_budget.md``, and the routed block holds it
-as its status latch. Its sizes come from the runs of *DICE latch sizing*. The strike
-campaign on its extracted netlist has not been run yet.
+as its status latch. Its sizes come from the runs of *DICE latch sizing*. On its extracted
+netlist every single strike and every periphery strike recovers and both values are written
+from ``mw_inv_1`` at both corners, while four of the six node pairs flip it at each value
+(*Strike study*).

@@ -35,7 +35,7 @@ its findings. They were not run again here.
        and fs (the sizing run of *DICE latch sizing*). On the extracted netlists, the write
        bench ``write_dice`` drives D through ``mw_inv_1`` and writes both values at both
        locked corners, and the row ``dice_write`` passes in the signoff run of ``.ci/run`` on
-       commit 726e041 (*Strike study*, section Writing with a real driver).
+       commit fb21861 (*Strike study*, section Writing with a real driver).
        ``hydra_write`` and ``hydramux_write`` stay open as ``release:bench:write_hydra*`` and
        ``mosaic:spec:hydra*_write`` until those latches are built.
    * - R2
@@ -51,7 +51,7 @@ its findings. They were not run again here.
        complement after GATE falls in every case and strikes each of the ten periphery nets
        alone at both values. All 20 cases recover at both corners, and the rows
        ``dice_periphery_strikes`` and ``dice_periphery_failures`` pass in the signoff run of
-       ``.ci/run`` on commit 726e041 (*Strike study*). The Hydra rows stay open as
+       ``.ci/run`` on commit fb21861 (*Strike study*). The Hydra rows stay open as
        ``release:bench:seu_hydra*`` until those latches are built. Case 1 of the second
        review below extends this to them.
    * - R3
@@ -63,10 +63,11 @@ its findings. They were not run again here.
        core. The CCE-removal fault strikes only the 196 triples that touch the removed CCE,
        at tt.
      - The campaign of ``seu_dice`` runs this way (*Strike study*, sections How the bench
-       runs and Cost), except that each case starts from an operating point with GATE high
-       and reaches the hold state 0.19 ns into the run. Run C1 of ``reports/ci_budget.md``
-       gives the benches' share of the signoff stage on 2 cores. The Hydra campaigns and
-       ``release:fault:cce_removal`` stay open.
+       runs and Cost): each process starts from the hold state of one stored value. The cost
+       per case straddles 0.2 s on this machine and stays open as
+       ``study:strike_case_cost``. Run C2 of ``reports/ci_budget.md`` gives the stage times
+       on 2 cores with the benches. The Hydra campaigns and ``release:fault:cce_removal`` stay
+       open.
    * - R4
      - high
      - Characterisation overruns CI: one process per table with 4 s of model loading each,

@@ -37,12 +37,11 @@ artefact of the model.
 The cases
 ---------
 
-Each case starts from an operating point with GATE high, which writes the value D into the
-latch. GATE falls at 0.02 ns over 0.167 ns (a 0.1 ns slew), and the latch is then in its hold
-state. At ss_100C_1v60 the phase nets are within 10% of their rails 0.45 ns after GATE starts
-to fall. At 0.7 ns D starts to move to the complement of the stored value, so that any
-transmission gate that a strike opens writes the wrong value. The strike comes 1 ns later, at
-1.7 ns, and the latch is judged 5 ns after the strike.
+Each case starts from the hold state of the stored value: GATE is low, D holds the stored
+value, and the operating point is found with a ``.nodeset`` of N1 to N4 on their rails. At
+0.02 ns D starts to move to the complement over 0.167 ns (a 0.1 ns slew), so that any
+transmission gate that a strike opens writes the wrong value. The strike comes 1 ns after D
+starts to move, at 1.02 ns, and the latch is judged 5 ns after the strike.
 
 .. list-table::
    :header-rows: 1
@@ -85,11 +84,12 @@ of the wrong sense shows.
 How the bench runs
 ------------------
 
-The cases are dealt round as many ngspice processes as there are cores, one thread each, and
-every process runs its share one after the other, changing only the sources between runs.
-Each process first runs both values without a strike. Those quiet runs must hold the value,
-with every net settled on a rail when D moves and when the strike comes, and they give the
-level of each net from which the sense of its strike is taken. The step is capped at 10 ps,
+The cases are dealt round as many ngspice processes as there are cores, one thread each. All
+cases of one process store the same value, because its operating point is that value's hold
+state, and the process runs them one after the other, changing only the strike sources between
+runs. Each process first runs its value without a strike. That quiet run must hold the value,
+with every net on a rail when D moves and when the strike would come, and it gives the level
+of each net from which the sense of its strike is taken. The step is capped at 10 ps,
 and the strike time is a corner of the GATE source, so that ngspice puts a time point on it and
 takes small steps through the rise of the current. The bench prints its figures, and writes
 ``strikes.txt`` (one line per case) and ``strikes.json`` into its run folder.
@@ -99,7 +99,8 @@ Results
 -------
 
 The figures below come from the signoff run in ``.ci/run`` on a fresh clone of commit
-726e041 (run C1 of ``reports/ci_budget.md``).
+fb21861 (run C2 of ``reports/ci_budget.md``). ``reports/strike_summary.md`` gives every case of
+that run.
 
 .. list-table::
    :header-rows: 1
@@ -151,10 +152,11 @@ The figures below come from the signoff run in ``.ci/run`` on a fresh clone of c
      - 0
 
 Every single strike is live and recovers. The slowest single-node restore is N4 at D = 1, 0.921
-ns at tt and 1.298 ns at ss. The least excursion of a struck node past VDD/2 is N1 at D = 0
-in the pair N1 + N2 at tt, which goes to -0.51 V. Every periphery strike recovers as well. The
-slowest ones are those on P4B and P2B, which open a transmission gate to D while D holds the
-complement, so that the node behind it is written part of the way before its CCEs restore it.
+ns at tt and 1.298 ns at ss. The struck node that went least far past VDD/2 is N1 in the pair
+N1 + N4 at D = 1 at tt, which reached 2.29 V, 1.39 V past VDD/2, so no case is close to dead.
+Every periphery strike recovers as well. The slowest ones are those on P4B and P2B at D = 1,
+which open a transmission gate to D while D holds the complement, so that the node behind it
+is written part of the way before its CCEs restore it.
 
 Which pairs flip DICE
 ---------------------
@@ -208,12 +210,12 @@ wide margin, which shows that the injector reaches the nodes.
 The output
 ----------
 
-A strike that DICE survives can still show on Q. In 12 of the 40 passing cases at tt and 13 of
-40 at ss, Q crossed VDD/2 after the strike before it came back, so the single-event transient
+A strike that DICE survives can still show on Q. In 12 of the 32 passing cases at tt and 13 of
+32 at ss, Q crossed VDD/2 after the strike before it came back, so the single-event transient
 reached the output. These are the strikes on N4 (which drives the output buffer) and on N1
 at D = 1 (whose NMOS pulls N4 down), the strikes on QB and Q themselves, the pair N3 + N4 at
-D = 0 and N1 + N4 at D = 1, those on P4 and P4B that open the transmission gate into N4, and
-at ss the strike on F4 at D = 0. A downstream flip-flop that samples Q in that window can
+D = 0 and N1 + N4 at D = 1, the strikes on P4 at D = 1 and on P4B at both values, which open
+the transmission gate into N4, and at ss the strike on F4 at D = 0. A downstream flip-flop that samples Q in that window can
 capture the transient. The campaign judges Q only 5 ns after the strike, as the specification
 does.
 
@@ -253,9 +255,9 @@ to 2.7 ns. The latch is judged 2 ns after GATE closes, with the same 10% band.
      - 0.630
      - 0.193
 
-The D sag is how far D moves off its rail while GATE is open, as N2 and N4 share their charge
-with it. It recovers within the pulse, because the footers and headers have cut off the CCE
-devices that would fight the driver (finding R1 of the design review).
+The D sag is the furthest that D moves off its rail while GATE is open. Both writes complete,
+because the footers and headers have cut off the CCE devices that would otherwise hold N2 and
+N4 against the driver (finding R1 of the design review).
 
 Checks of the bench
 -------------------
@@ -266,18 +268,30 @@ written apart from it (``tests/cases/second_deck/dice_strike.sp``) at tt_025C_1v
 - One source with the campaign's step cap and breakpoint delivers 49.8 fC, within 1% of Q,
   and peaks at 426.8 uA against the formula's 427.1 uA.
 - The second deck agrees on the verdicts of N1 at D = 0, the pairs N1 + N2, N1 + N3 and
-  N1 + N4 at D = 0, and P2B at D = 1, on the restore times of N1 and P2B within 2%, on the
-  struck nodes' peaks within 20 mV, and on the GATE to Q delay of the write within 2%.
+  N1 + N4 at D = 0, and P2B at D = 1. Its restore times of N1 and P2B (0.466 and 0.811 ns),
+  the struck nodes' peaks and the GATE to Q delay of the write (0.393 ns) match the bench's
+  to 1 ps and 1 mV. The test allows 2% on the times and 20 mV on the peaks.
 - A 2 fC strike on N1 leaves it at 1.68 V, and the bench reports it dead.
 - A source that stops ngspice once N2 rises past 2 V makes the strike on N2 a failure. A
-  run that stops 15 ps before its end, after every measure was taken, is a failure too.
+  run that stops 15 ps before its end, after every measure was taken, is a failure too
+  (``tests/cases/strike``).
 - A copy of the bench with the deliberate bug of ``tests/faults/strike_wrong_sign.patch``
   (every strike of the wrong sense) reports the wrong sense and exits non-zero.
 
 Cost
 ----
 
-COST
+A case is a transient of 6.04 ns at the 10 ps cap, about 624 time points and 1,800 Newton
+iterations of the 28 transistors and their parasitics. We timed the whole campaign six times on
+one idle core of this machine (``taskset -c 2``, ``--jobs 1``, commit fb21861), four times at
+tt_025C_1v80 and twice at ss_100C_1v60. The mean time a case spends in ngspice, from its own
+``rusage``, was 0.178, 0.215, 0.230 and 0.239 s at tt and 0.219 and 0.223 s at ss, so it was
+above the plan's 0.2 s in five of the six runs. Reading the models takes about 0.4 s a
+process. The figure is not met, and it stays open on the pending list as
+``study:strike_case_cost``. In the signoff run of C2, with four ngspice processes beside
+signoff's other checks on 2 cores, the mean was 0.345 s at tt and 0.319 s at ss, and the
+campaign took 13.2 s and 11.0 s of CPU. For DICE that is a few seconds of the signoff stage.
+For the 1,392 storage cases of each Hydra-DICE latch the cost per case sets the stage time.
 
 Not covered
 -----------

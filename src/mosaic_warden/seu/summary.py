@@ -70,7 +70,7 @@ def strike_part(bench, corners):
         lines.append(f"| {kind} | {nets} | " + " | ".join(row.get(column, "not run") for column in columns) + " |")
     glitches = {name: sum(bool(record["q_glitch"]) for record in corners[name]["cases"] if record["status"] == "pass")
                 for name in names}
-    lines += ["", "Passing cases in which Q crossed half the supply on its way back: "
+    lines += ["", "Passing cases in which Q crossed half the supply after the strike: "
               + ", ".join(f"{count} at {name}" for name, count in glitches.items()) + ".", ""]
     return lines
 

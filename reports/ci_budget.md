@@ -1,38 +1,38 @@
 # CI stage times
 
-Run: `.ci/run` on a fresh clone of commit c96dd54, under `taskset -c 0,1` (2 cores), with an empty HOME and `CI=true`, on 2026-12-20. It ended in `SIGNOFF OPEN` with exit status 0, 778 s of stage time in all (about 13 minutes).
+Run C2: `.ci/run` on a fresh clone of commit fb21861, under `taskset -c 0,1` (2 cores), with an empty HOME and `CI=true`, on 2026-12-20. It ended in `SIGNOFF OPEN` with exit status 0, 789 s of stage time in all (about 13 minutes).
 
 | Stage | What runs | 2 cores | Plan's budget (2 cores) |
 |---|---|---|---|
-| venv | fresh venv, klayout and pytest from PyPI | 20 s | 3 min |
+| venv | fresh venv, klayout and pytest from PyPI | 14 s | 3 min |
 | views | GDS and LEF of 4 cells | 3 s | 3 min for all cells |
-| lib | extraction, characterisation of 4 cells at 2 corners, Liberty, specify blocks | 376 s | 12 min for all cells |
-| sheets | side-by-side bench against the kit cells at tt, datasheets | 90 s | not set |
-| block | the read-out block through OpenROAD flow scripts to `finish` | 91 s | 8 min |
-| test | pytest, 298 tests, with the second-deck ngspice runs | 158 s | 2 min |
-| signoff | `make`, which finds everything built and runs `signoff run signoff/mosaic.toml` whole | 40 s | not set |
+| lib | extraction, characterisation of 4 cells at 2 corners, Liberty, specify blocks | 350 s | 12 min for all cells |
+| sheets | side-by-side bench against the kit cells at tt, datasheets | 95 s | not set |
+| block | the read-out block through OpenROAD flow scripts to `finish` | 104 s | 8 min |
+| test | pytest, 334 passed and 2 expected failures, with the second-deck ngspice runs | 167 s | 2 min |
+| signoff | `make`, which finds everything built and runs `signoff run signoff/mosaic.toml` whole, the strike and write benches of the DICE latch included | 56 s | 10 min for the strike and write benches, the rest not set |
 
-The DICE latch takes most of the lib stage. Its deck runs about 400 transient runs a corner, most of them in the setup, hold and pulse-width searches, and took 95 s at tt and 110 s at ss on one core in a run on the schematic. The test stage is over its budget by 38 s. In a later `pytest --durations=12` run on 2 cores on commit c563221, whose code is that of c96dd54, the new ngspice tests of the latch took about 57 s between them: the bench's switch-latch case 17 s, the second deck 13 s, each of the two searches on an RC 8.5 s, and the sizing bench's sense check 9.6 s.
+The DICE latch takes most of the lib stage. Its deck runs about 400 transient runs a corner, most of them in the setup, hold and pulse-width searches, and took 95 s at tt and 110 s at ss on one core in a run on the schematic. The test stage is over its budget by 47 s. In a `pytest --durations=12` run on 2 cores on commit c563221, the ngspice tests of the latch took about 57 s between them: the bench's switch-latch case 17 s, the second deck 13 s, each of the two searches on an RC 8.5 s, and the sizing bench's sense check 9.6 s. The strike tests of `tests/test_strike_sim.py` took 16 to 21 s in whole-file runs on this machine's idle cores, 7 s of it the second deck's `.lib` read of the models.
 
 Signoff runs its checks side by side, so their times add up to more than the stage. Seconds per check, from `build/signoff/mosaic/report.json` of the same run:
 
 | Check | Status | Seconds |
 |---|---|---|
-| arcs | pass | 36.5 |
-| logic | pass | 29.2 |
-| abutment | pass | 25.4 |
-| routed | pass | 23.5 |
-| drc | pass | 14.7 |
-| lvs | pass | 5.8 |
-| pex | pass | 5.8 |
-| lef | pass | 5.6 |
-| liberty | pass | 4.0 |
-| original | pass | 2.4 |
-| rebuilt | pass | 2.1 |
-| spec | open | 0.2 |
-| lock | pass | 0.1 |
+| arcs | pass | 52.9 |
+| logic | pass | 44.3 |
+| spec | open | 40.8 |
+| routed | pass | 39.7 |
+| abutment | pass | 26.5 |
+| drc | pass | 14.6 |
+| lvs | pass | 5.7 |
+| pex | pass | 5.7 |
+| lef | pass | 4.8 |
+| original | pass | 4.2 |
+| liberty | pass | 2.4 |
+| rebuilt | pass | 1.9 |
+| lock | pass | 0.0 |
 
-The strike and write benches and the kit's checks are not built yet, so their stages do not run.
+The spec check holds the strike campaign `seu_dice` and the write bench `write_dice` at both corners. The campaign took 13.2 s of CPU at tt and 11.0 s at ss, in two ngspice processes a corner (*Strike study*, section Cost). The signoff stage of the run on commit c96dd54, before these benches, was 40 s. The kit's checks and the Hydra-DICE benches are not built yet, so their stages do not run.
 
 ## Areas
 
