@@ -325,3 +325,30 @@ def test_the_write_deck_drives_d_from_the_inverter(bench):
     assert "xdriver DI VGND VNB VPB VPWR D mw_inv_1" in text
     assert text.count("tran 1p ") == 2
 
+
+
+def test_the_slowest_write_is_the_greatest_and_only_when_all_passed():
+    quick, slow = write.WriteResult(0, "pass", 0.3), write.WriteResult(1, "pass", 0.4)
+    assert write.summary([quick, slow])["slowest_write_ns"] == 0.4
+    assert write.summary([slow, quick])["slowest_write_ns"] == 0.4
+    figures = write.summary([quick, write.WriteResult(1, "not written")])
+    assert figures == {"writes": 2, "failures": 1}
+
+
+def test_the_write_bench_needs_the_driver_in_its_netlist(dice, tmp_path):
+    with pytest.raises(CampaignError, match="no .subckt mw_inv_1"):
+        write.Bench(dice, tmp_path / "header.spice", SCHEMATIC, VDD)
+
+
+def test_a_model_section_is_read_into_cards_and_a_strange_one_fails(tmp_path):
+    (tmp_path / "inner.spice").write_text("* inner\n")
+    library = tmp_path / "models.lib.spice"
+    library.write_text(".lib tt\n.param corner_factor=1\n.include inner.spice\n.lib models.lib.spice deep\n.endl tt\n"
+                       ".lib deep\n.include inner.spice\n.endl deep\n"
+                       ".lib odd\n.option scale=1e-6\n.endl odd\n.lib gone\n.include missing.spice\n.endl gone\n")
+    cards = campaign.section_lines("tt", library)
+    assert cards == [".param corner_factor=1", f'.include "{tmp_path / "inner.spice"}"',
+                     f'.include "{tmp_path / "inner.spice"}"']
+    for section, message in (("odd", "no .param"), ("gone", "missing"), ("ff", "no section ff")):
+        with pytest.raises(campaign.NetlistError, match=message):
+            campaign.section_lines(section, library)

@@ -166,6 +166,15 @@ class Bench:
         return results, problems
 
 
+def summary(results):
+    """The printed figures; the slowest write only when every write passed."""
+    failures = sum(not result.passed for result in results)
+    figures = {"writes": len(results), "failures": failures}
+    if not failures:
+        figures["slowest_write_ns"] = max(result.delay_ns for result in results)
+    return figures
+
+
 def figure(value, digits=3):
     return "-" if value is None else f"{value:.{digits}f}"
 
@@ -199,11 +208,8 @@ def main(argv=None):
     (folder / "writes.json").write_text(json.dumps(
         {"generated_by": f"{COMMAND} {args.cell}", "corner": corner, "vdd": vdd,
          "writes": [asdict(result) for result in results]}, indent=1) + "\n")
-    passed = [result for result in results if result.passed]
-    print(f"writes = {len(results)}")
-    print(f"failures = {len(results) - len(passed)}")
-    if len(passed) == len(results):
-        print(f"slowest_write_ns = {max(result.delay_ns for result in results):.6g}")
+    for name, value in summary(results).items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     problems += [f"write {result.value}: no result, {result.note}" for result in results if result.status == "no result"]
     for problem in problems:
         print(f"write: {problem}", file=sys.stderr)
