@@ -17,9 +17,9 @@ from ..characterise.deck import NetlistError, ports_of, section_lines
 from ..characterise.plan import Cell
 from ..devices import DeviceError, transistors
 from . import strike
+from .sizing import SUPPLIES, off_rail, pwl, seconds
 
 COMMAND = "mosaic-warden strike"
-SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
 
 BAND = 0.10
 SLEW_NS = 0.1
@@ -160,14 +160,6 @@ def value_batches(cases, jobs):
 
 
 # the deck
-
-def seconds(ns):
-    return f"{ns * 1e-9:.7g}"
-
-
-def pwl(points):
-    return " ".join(f"{seconds(ns)} {volts:.6g}" for ns, volts in points)
-
 
 @dataclass
 class Timing:
@@ -402,10 +394,6 @@ class Result:
 def reached(last, stop_ns):
     """Whether a run got to its stop time, within a thousandth of a step."""
     return last is not None and last >= stop_ns * 1e-9 - MAX_STEP_PS * 1e-15
-
-
-def off_rail(volts, level, vdd):
-    return abs(volts - (vdd if level else 0.0))
 
 
 def quiet_levels(latch, figures, vdd, value, where):

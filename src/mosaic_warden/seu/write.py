@@ -8,7 +8,8 @@ from dataclasses import asdict, dataclass
 from pathlib import Path
 
 from . import campaign
-from .campaign import BAND, CampaignError, off_rail, pwl, seconds
+from .campaign import BAND, CampaignError
+from .sizing import off_rail, pwl, seconds
 
 COMMAND = "mosaic-warden write"
 DRIVER = "mw_inv_1"
