@@ -59,6 +59,12 @@ class Latch:
     def strikeable(self):
         return (*self.nodes, *self.periphery)
 
+    def probe(self, net):
+        """The net's voltage in a deck that instantiates the cell as xdut."""
+        if net.upper() in (port.upper() for port in self.ports):
+            return f"v({net.lower()})"
+        return f"v(xdut.{net.lower()})"
+
 
 def subckt_nets(path, name):
     """Every net of the cell's transistors, in upper case, and the port order."""
@@ -196,9 +202,7 @@ class Deck:
         self.timing = Timing()
 
     def probe(self, net):
-        if net in self.latch.ports or net.upper() in (port.upper() for port in self.latch.ports):
-            return f"v({net.lower()})"
-        return f"v(xdut.{net.lower()})"
+        return self.latch.probe(net)
 
     def source_name(self, net):
         return f"istrike_{net.lower()}"

@@ -57,9 +57,7 @@ class Bench:
         self.stop_ns = self.judge_ns + 0.02
 
     def probe(self, net):
-        if net.upper() in (port.upper() for port in self.latch.ports):
-            return f"v({net.lower()})"
-        return f"v(xdut.{net.lower()})"
+        return self.latch.probe(net)
 
     def case_lines(self, value, case_id):
         """Store the complement with GATE high, close, move D, then open GATE for the write."""
