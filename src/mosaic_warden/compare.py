@@ -7,13 +7,13 @@ import re
 import subprocess
 import sys
 import time
-import tomllib
 from dataclasses import dataclass
 from itertools import product
 from pathlib import Path
 
 from .build import BuildError, definition, root
 from .characterise.logic import Function, FunctionError
+from .config import ConfigError, Corner, corners as configured
 
 SLEW_NS = 0.1
 LOAD_FF = 5.0
@@ -35,14 +35,6 @@ FAULTS = re.compile(r"^\s*(error|.*\baborted\b|.*timestep too small|.*singular m
 
 class CompareError(RuntimeError):
     pass
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
 
 
 @dataclass(frozen=True)
@@ -133,30 +125,10 @@ def slowest(measured):
 # inputs
 
 def corners(project):
-    """The [[corner]] tables of signoff/mosaic.toml and the files it includes, merged by name."""
-    path = project / "signoff" / "mosaic.toml"
-    tables, queue = {}, [path]
-    while queue:
-        current = queue.pop(0)
-        if not current.is_file():
-            raise CompareError(f"{current}: no such signoff configuration")
-        try:
-            data = tomllib.loads(current.read_text())
-        except tomllib.TOMLDecodeError as error:
-            raise CompareError(f"{current}: {error}") from error
-        for table in data.get("corner", []):
-            if "name" not in table:
-                raise CompareError(f"{current}: a [[corner]] without a name")
-            tables.setdefault(table["name"], {}).update(table)
-        include = data.get("include", [])
-        queue += [project / name for name in ([include] if isinstance(include, str) else include)]
-    found = {}
-    for name, table in tables.items():
-        try:
-            found[name] = Corner(name, table["process"], float(table["vdd"]), float(table["temp"]))
-        except (KeyError, TypeError, ValueError) as error:
-            raise CompareError(f"{path}: corner {name} has no usable {error}") from error
-    return found
+    try:
+        return configured(project)
+    except ConfigError as error:
+        raise CompareError(str(error)) from error
 
 
 def subckt(path, name, ports):

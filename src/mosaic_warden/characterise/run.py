@@ -6,6 +6,7 @@ import subprocess
 from pathlib import Path
 
 from ..build import root
+from ..config import ConfigError, corners as configured
 from .deck import LOADS_PF, SLEWS_NS, Deck, NetlistError, models
 from .logic import states
 from .plan import RISE, Cell, other
@@ -20,11 +21,9 @@ class CharacterisationError(RuntimeError):
 
 def corners():
     """{name: corner} of the signoff configuration and the specification it includes."""
-    from ..compare import CompareError, corners as configured
-
     try:
         found = configured(root())
-    except CompareError as error:
+    except ConfigError as error:
         raise CharacterisationError(str(error)) from None
     if not found:
         raise CharacterisationError(f"{root() / 'signoff' / 'mosaic.toml'}: no [[corner]]")

@@ -15,6 +15,7 @@ from pathlib import Path
 from ..build import BuildError, root
 from ..characterise.deck import NetlistError, ports_of, section_lines
 from ..characterise.plan import Cell
+from ..config import ConfigError, corners
 from ..devices import DeviceError, transistors
 from . import strike
 from .sizing import SUPPLIES, off_rail, pwl, seconds
@@ -620,23 +621,24 @@ def inputs(args, cells):
         return netlist, header, folder, vdd
     if args.header or args.vdd:
         raise CampaignError("--corner sets the header and the supply, so it takes neither --header nor --vdd")
-    from ..characterise.run import CharacterisationError, corners
-
     try:
-        corner = corners().get(args.corner)
-    except CharacterisationError as error:
+        known = corners(root())
+    except ConfigError as error:
         raise CampaignError(str(error)) from None
+    if not known:
+        raise CampaignError(f"{root() / 'signoff' / 'mosaic.toml'}: no [[corner]]")
+    corner = known.get(args.corner)
     if corner is None:
         raise CampaignError(f"no corner {args.corner} in the specification")
     folder = Path(args.dir or root() / "build" / "seu" / cells[0] / args.corner)
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        cards = section_lines(corner["process"])
+        cards = section_lines(corner.process)
     except NetlistError as error:
         raise CampaignError(str(error)) from None
     header = folder / "header.spice"
-    header.write_text("\n".join([f"* {args.corner}", *cards, f".temp {corner['temp']:g}",
-                                  f".param vdd={corner['vdd']:g}"]) + "\n")
+    header.write_text("\n".join([f"* {args.corner}", *cards, f".temp {corner.temp:g}",
+                                  f".param vdd={corner.vdd:g}"]) + "\n")
     if args.netlist:
         netlist = Path(args.netlist)
     else:
@@ -646,7 +648,7 @@ def inputs(args, cells):
             raise CampaignError(f"{', '.join(absent)}: no extracted netlist; run make extracted")
         netlist = folder / "cells.spice"
         netlist.write_text("".join(path.read_text() for path in extracted))
-    return netlist, header, folder, float(corner["vdd"])
+    return netlist, header, folder, corner.vdd
 
 
 def cores():
