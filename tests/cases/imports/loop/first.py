@@ -1,0 +1,5 @@
+from .second import wait
+
+
+def start():
+    return wait()

@@ -1,0 +1,4 @@
+def wait():
+    from . import first
+
+    return first

@@ -1,0 +1,5 @@
+import loop.first
+
+
+def begin():
+    return loop.first.start()
