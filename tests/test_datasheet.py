@@ -41,8 +41,9 @@ LATCH_BENCH = f"{LATCH}__tt_025C_1v80.json"
 @pytest.fixture
 def latch_project(tmp_path):
     (tmp_path / "cells" / LATCH).mkdir(parents=True)
-    for name in ("cell.toml", f"{LATCH}.cdl"):
-        shutil.copy(ROOT / "cells" / LATCH / name, tmp_path / "cells" / LATCH / name)
+    # the schematic and definition that the bench and Liberty inputs were made from
+    shutil.copy(CASES / f"{LATCH}.toml", tmp_path / "cells" / LATCH / "cell.toml")
+    shutil.copy(CASES / f"{LATCH}.cdl", tmp_path / "cells" / LATCH / f"{LATCH}.cdl")
     (tmp_path / "build" / "compare").mkdir(parents=True)
     shutil.copy(CASES / LATCH_BENCH, tmp_path / "build" / "compare" / LATCH_BENCH)
     (tmp_path / "build" / "gds").mkdir()

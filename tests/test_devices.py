@@ -21,9 +21,12 @@ def dice():
 
 # counts
 
-def test_dice_has_twelve_core_four_gating_and_twelve_periphery(dice):
+def test_dice_has_twelve_core_four_gating_and_fourteen_periphery(dice):
     found = devices.groups(DICE / "mw_dicelatch_1.cdl", dice)
-    assert found.counts() == {"core": 12, "gating": 4, "periphery": 12}
+    assert found.counts() == {"core": 12, "gating": 4, "periphery": 14}
+    # the transmission gates are written from DB, and the input inverter that drives DB is periphery
+    assert {"XMT2N", "XMT2P", "XMT4N", "XMT4P"} <= set(found.core)
+    assert {"XMD1N", "XMD2N", "XMDP"} <= set(found.periphery)
     assert sorted(found.gating) == ["XMF2", "XMF4", "XMH2", "XMH4"]
     devices.check_core(found, 12, DICE / "mw_dicelatch_1.cdl")
 

@@ -32,7 +32,8 @@ def deck():
 def test_latch_definition_reads_its_storage():
     cell = Cell(CELL)
     assert (cell.latch.enable, cell.latch.data_in, cell.latch.state) == ("GATE", "D", "IQ")
-    assert sorted(node for node, holds in cell.latch.nodes.items() if holds == "IQ") == ["N2", "N4"]
+    # N2 and N4 are written from DB = !D, so N1 and N3 hold IQ
+    assert sorted(node for node, holds in cell.latch.nodes.items() if holds == "IQ") == ["N1", "N3"]
     assert cell.units == [] and cell.arcs == []
 
 
@@ -146,14 +147,14 @@ def test_leakage_deck_sets_every_state():
     assert len(found) == 6
     assert {tuple(sorted(state.items())) for state in found if state["GATE"]} == {
         (("D", 0), ("GATE", 1), ("Q", 0)), (("D", 1), ("GATE", 1), ("Q", 1))}
-    # state 1 is D = 0, GATE = 0, Q = 1: N2 and N4 hold IQ = 1
-    assert ".nodeset v(x1.n2)=1.8" in text and ".nodeset v(x1.n1)=0" in text and ".nodeset v(Q_1)=1.8" in text
+    # state 1 is D = 0, GATE = 0, Q = 1: N1 and N3 hold IQ = 1, N2 and N4 its complement
+    assert ".nodeset v(x1.n1)=1.8" in text and ".nodeset v(x1.n2)=0" in text and ".nodeset v(Q_1)=1.8" in text
 
 
 @pytest.mark.parametrize("volts, lost", [(1.8 * 0.91, False), (1.8 * 0.89, True)])
 def test_a_state_just_off_its_level_is_lost(volts, lost):
     cell = Cell(CELL)
-    levels = {"Q": 1.8, "N1": 0.0, "N2": volts, "N3": 0.0, "N4": 1.8}
+    levels = {"Q": 1.8, "N1": volts, "N2": 0.0, "N3": 1.8, "N4": 0.0}
     found = latch.lost_nets(cell.latch, "Q", {"D": 0, "GATE": 0, "Q": 1}, levels, 1.8)
     assert bool(found) == lost
 

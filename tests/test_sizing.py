@@ -1,12 +1,14 @@
+import json
 import re
 import subprocess
 
 import pytest
 
 from mosaic_warden.seu import strike
-from mosaic_warden.seu.sizing import (POINTS, STRIKE_NS, Bench, Case, Latch, SizingError, check_log,
+from mosaic_warden.seu.candidates import kept_sizes
+from mosaic_warden.seu.sizing import (PFET, POINTS, STRIKE_NS, Bench, Case, Latch, Netlist, SizingError, check_log,
                                       contest_margin, gating_devices, judge_strike, judge_write, latch_of, latest,
-                                      read_netlist, read_output, variant, worst_point)
+                                      read_netlist, read_output, screened, variant, worst_point)
 
 from conftest import ROOT
 
@@ -229,12 +231,63 @@ def test_roles_and_variants():
     netlist = read_netlist(SCHEMATIC, CELL)
     latch = latch_of(CELL, netlist)
     assert latch.data_nodes == ("N2", "N4")
+    # the input inverter writes DB = !D, so D = 0 stores 1 on N2 and N4 and Q is 0
+    assert (latch.data_true, latch.output_true) == (False, False)
+    assert latch.levels(1) == {"N1": 0, "N2": 1, "N3": 0, "N4": 1, "Q": 0}
+    assert latch.data_level(1) == 0
     assert sorted(device.name for device in gating_devices(netlist, latch.nodes)) == ["XMF2", "XMF4", "XMH2", "XMH4"]
-    before = {device.name: dict(device.params)["w"] for device in netlist.devices}
-    after = {device.name: dict(device.params)["w"] for device in variant(netlist, latch.nodes, "cce_pmos_0p55").devices}
-    assert {name: width for name, width in after.items() if width != before[name]} == \
-        {"XMC12P": "0.55", "XMC23P": "0.55", "XMC34P": "0.55", "XMC41P": "0.55"}
-    doubled = variant(netlist, latch.nodes, "gating_2_fingers").devices
-    assert len(doubled) == len(netlist.devices) + 4
-    assert {device.name for device in doubled} - {device.name for device in netlist.devices} == \
-        {"XMF2_2", "XMF4_2", "XMH2_2", "XMH4_2"}
+
+    def changed(name):
+        before = {device.name: device.params for device in netlist.devices}
+        after = {device.name: device.params for device in variant(netlist, latch, name).devices}
+        return sorted(set(after) ^ set(before)), sorted(key for key in before if key in after and before[key] != after[key])
+
+    assert changed("chosen") == ([], [])
+    assert changed("tg_pmos_l0p15") == ([], ["XMT2P", "XMT4P"])
+    assert changed("phase_pmos_l0p15") == ([], ["XMI2P", "XMI4P"])
+    assert changed("cce_pmos_l0p15") == ([], ["XMC12P", "XMC23P", "XMC34P", "XMC41P"])
+    assert changed("input_pmos_2_fingers") == (["XMDP_2"], [])
+    assert changed("gating_2_fingers") == (["XMF2_2", "XMF4_2", "XMH2_2", "XMH4_2"], [])
+    shorter = {device.name: dict(device.params)["l"] for device in variant(netlist, latch, "tg_pmos_l0p15").devices}
+    assert (shorter["XMT2P"], shorter["XMT2N"]) == ("0.15", "0.15")
+
+
+def test_a_variant_without_its_group_fails(tmp_path):
+    netlist = read_netlist(SCHEMATIC, CELL)
+    latch = latch_of(CELL, netlist)
+    bare = Netlist(netlist.path, netlist.name, netlist.ports,
+                   tuple(device for device in netlist.devices if not device.name.startswith(("XMF", "XMH"))))
+    with pytest.raises(SizingError, match="finds no device of group gating"):
+        variant(bare, latch, "gating_2_fingers")
+    with pytest.raises(SizingError, match="no sizing variant 'cce_pmos_0p55'"):
+        variant(netlist, latch, "cce_pmos_0p55")
+
+
+def test_d_class_nodes_of_two_states_fail(tmp_path, monkeypatch):
+    folder = tmp_path / "cells" / CELL
+    folder.mkdir(parents=True)
+    text = (ROOT / "cells" / CELL / "cell.toml").read_text()
+    (folder / "cell.toml").write_text(text.replace('N4 = "IQ_N"', 'N4 = "IQ"'))
+    monkeypatch.setenv("MOSAIC_ROOT", str(tmp_path))
+    with pytest.raises(SizingError, match="D-class nodes N2 N4 must hold one state"):
+        latch_of(CELL, read_netlist(SCHEMATIC, CELL))
+
+
+def screen_file(path, sizes):
+    entries = [{"model": model, "w": w, "l": l, "kept": kept} for (model, w, l), kept in sizes.items()]
+    path.write_text(json.dumps({"candidates": entries}))
+    return path
+
+
+def test_a_device_the_screen_dropped_or_never_opened_fails(tmp_path):
+    netlist = read_netlist(SCHEMATIC, CELL)
+    used = {(device.model, float(dict(device.params)["w"]), float(dict(device.params)["l"]))
+            for device in netlist.devices}
+    sizes = kept_sizes(screen_file(tmp_path / "all.json", dict.fromkeys(used, True)))
+    screened(netlist, sizes, "the chosen sizes")
+    dropped = {**sizes, (PFET, 0.55, 0.5): False}
+    with pytest.raises(SizingError, match=r"XMT2P .* 0.55/0.5, which the candidate screen dropped"):
+        screened(netlist, dropped, "the chosen sizes")
+    unopened = {key: kept for key, kept in sizes.items() if key != (PFET, 0.55, 0.35)}
+    with pytest.raises(SizingError, match=r"XMI2P .* 0.55/0.35, which the candidate screen did not open"):
+        screened(netlist, unopened, "the chosen sizes")

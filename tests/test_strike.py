@@ -24,10 +24,23 @@ def dice():
 
 
 def test_the_dice_latch_is_read_from_its_schematic(dice):
+    # the stored value is that of N2 and N4, which hold DB = !D, and Q is !N4
     assert dice.nodes == {"N1": 0, "N2": 1, "N3": 0, "N4": 1}
-    assert (dice.data, dice.enable, dice.output, dice.output_true) == ("D", "GATE", "Q", True)
-    assert dice.periphery == ("F2", "F4", "H2", "H4", "P2", "P2B", "P4", "P4B", "QB", "Q")
-    assert dice.levels(1) == {"N1": 0, "N2": 1, "N3": 0, "N4": 1, "Q": 1}
+    assert (dice.data, dice.enable, dice.output, dice.output_true, dice.data_true) == ("D", "GATE", "Q", False, False)
+    assert dice.periphery == ("DB", "F2", "F4", "H2", "H4", "P2", "P2B", "P4", "P4B", "Q")
+    assert dice.data_nets == ("DB",)
+    assert dice.levels(1) == {"N1": 0, "N2": 1, "N3": 0, "N4": 1, "Q": 0}
+    assert dice.data_level(1) == 0
+
+
+def test_d_class_nodes_that_hold_two_states_fail(tmp_path, monkeypatch):
+    folder = tmp_path / "cells" / CELL
+    folder.mkdir(parents=True)
+    text = (ROOT / "cells" / CELL / "cell.toml").read_text()
+    (folder / "cell.toml").write_text(text.replace('N4 = "IQ_N"', 'N4 = "IQ"'))
+    monkeypatch.setenv("MOSAIC_ROOT", str(tmp_path))
+    with pytest.raises(CampaignError, match=r"\(N2 N4\) must all hold one state"):
+        campaign.read_latch(CELL, SCHEMATIC)
 
 
 def test_case_counts_of_dice_and_of_sixteen_nodes(dice):
@@ -77,7 +90,7 @@ def test_batches_deal_every_case_once():
 def test_the_deck_arms_each_strike_at_a_breakpoint_with_the_stated_charge(dice, tmp_path):
     deck = campaign.Deck(dice, tmp_path / "header.spice", SCHEMATIC, VDD, 0)
     text, keys = deck.text([Case("pair", 0, ("N1", "N3"))])
-    assert list(keys) == ["q", "c0"]
+    assert list(keys) == ["w", "q", "c0"]
     step = strike.CHARGE / (strike.TAU2 - strike.TAU1)
     assert f"alter @istrike_n1[exp] = [ 0 {step:.7g} 1.02e-09 5e-12 1.02e-09 1e-10 ]" in text
     assert f"alter @istrike_n1[exp] = [ 0 {-step:.7g} 1.02e-09 5e-12 1.02e-09 1e-10 ]" in text
@@ -85,9 +98,15 @@ def test_the_deck_arms_each_strike_at_a_breakpoint_with_the_stated_charge(dice, 
     assert "tran 1p 6.04e-09 0 10p" in text
     # GATE is low throughout, with a corner at the strike, where ngspice breaks
     assert "venable GATE 0 pwl(0 0 1.02e-09 0 6.04e-09 0)" in text
-    # the hold state of 0 is the operating point, and D moves 1 ns before the strike
+    # the hold state of 0 is the operating point, and D moves 1 ns before the strike; D = 1 writes 0
     assert ".nodeset v(xdut.n1)=1.8 v(xdut.n2)=0 v(xdut.n3)=1.8 v(xdut.n4)=0" in text
-    assert "vdata D 0 pwl(0 0 2e-11 0 1.866667e-10 1.8)" in text
+    assert "vdata D 0 pwl(0 1.8 2e-11 1.8 1.866667e-10 0)" in text
+    # the first run writes 0 through D with GATE open, and reads the nodes before the strike time
+    write = text.index('echo "C w"')
+    assert text.index("alter @venable[pwl] = [ 0 1.8 2e-11 1.8 1.866667e-10 0 1.02e-09 0 ]") > write
+    assert "alter @vdata[pwl] = [ 0 1.8 1.02e-09 1.8 ]" in text
+    assert "meas tran wrote_n4_w find v(xdut.n4) at=1.01e-09" in text
+    assert text.index("alter @venable[pwl] = [ 0 0 1.02e-09 0 6.04e-09 0 ]") < text.index('echo "C q"')
     # the sense comes from the quiet run
     assert "if $held_n1" in text and "let held_p2b = before_p2b_q gt 0.9" in text
     assert "istrike_q q 0 exp(" in text and "istrike_p2 xdut.p2 0 exp(" in text
@@ -222,8 +241,10 @@ def test_no_restore_figure_when_no_case_passed():
 def test_the_quiet_run_must_hold_the_value(dice):
     values = {f"before_{net.lower()}": level * VDD for net, level in {**dice.levels(0), "F2": 0, "F4": 0, "H2": 1,
                                                                        "H4": 1, "P2": 0, "P2B": 1, "P4": 0,
-                                                                       "P4B": 1, "QB": 1}.items()}
+                                                                       "P4B": 1, "DB": 1}.items()}
     values.update({f"move_{key[7:]}": value for key, value in values.items()})
+    # D = 1 writes 0, and DB follows D from 0 to 1 when D moves
+    values["move_db"] = 0.0
     values.update({f"end_{net.lower()}": level * VDD for net, level in dice.levels(0).items()})
     values["reached"] = Timing().stop_ns * 1e-9
     held = campaign.quiet_levels(dice, values, VDD, 0, "quiet")
@@ -238,6 +259,21 @@ def test_the_quiet_run_must_hold_the_value(dice):
     with pytest.raises(CampaignError, match="P2 reads 0.1818 V when D moves"):
         campaign.quiet_levels(dice, {**values, "move_p2": BAND * VDD * 1.01}, VDD, 0, "quiet")
     assert campaign.quiet_levels(dice, {**values, "move_p2": BAND * VDD * 0.99}, VDD, 0, "quiet") == held
+    # only a net that D drives may change rails when D moves, and it must still be on a rail
+    with pytest.raises(CampaignError, match="P2 reads 1.8 V when D moves"):
+        campaign.quiet_levels(dice, {**values, "move_p2": VDD}, VDD, 0, "quiet")
+    with pytest.raises(CampaignError, match="DB reads 0.9 V when D moves"):
+        campaign.quiet_levels(dice, {**values, "move_db": VDD / 2}, VDD, 0, "quiet")
+
+
+def test_a_write_through_d_must_leave_the_node_map(dice):
+    values = {f"wrote_{net.lower()}": level * VDD for net, level in dice.levels(0).items()}
+    campaign.written_levels(dice, values, VDD, 0, "deck")
+    with pytest.raises(CampaignError, match="after D wrote 0, N2 reads 1.62 V where the node map"):
+        campaign.written_levels(dice, {**values, "wrote_n2": 0.9 * VDD}, VDD, 0, "deck")
+    assert campaign.written_levels(dice, {**values, "wrote_n2": BAND * VDD * 0.99}, VDD, 0, "deck") is None
+    with pytest.raises(CampaignError, match="Q reads nothing"):
+        campaign.written_levels(dice, {key: value for key, value in values.items() if key != "wrote_q"}, VDD, 0, "d")
 
 
 # reading ngspice's output

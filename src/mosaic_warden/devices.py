@@ -10,6 +10,12 @@ class DeviceError(ValueError):
     pass
 
 
+def passes(gate, channel, nodes):
+    """Whether a transistor is a transmission-gate device: its channel joins a storage node to a net that is
+    neither a storage node nor a rail, and its gate is on no storage node. All names in upper case."""
+    return gate not in nodes and bool(channel & nodes) and bool(channel - nodes - RAILS)
+
+
 @dataclass(frozen=True)
 class Transistor:
     name: str
@@ -75,7 +81,7 @@ def groups(cdl_path, cell):
     """Sort the transistors of a cell's schematic; cell is its cell.toml definition.
 
     The core holds every CCE transistor (gate on one storage node, channel on another) and every
-    transmission-gate transistor (channel between the data pin and a storage node). A gating device
+    transmission-gate transistor (channel between the net that writes a storage node and that node). A gating device
     sits between a core transistor's far terminal and a rail. A cell without [latch] has no core.
     """
     devices = transistors(cdl_path, cell["name"])
@@ -83,10 +89,9 @@ def groups(cdl_path, cell):
     if latch is None:
         return Groups((), (), tuple(device.name for device in devices))
 
-    # storage nodes and data pin
+    # storage nodes
     try:
         nodes = {node.upper() for node in latch["nodes"]}
-        data = latch["data_in"].upper()
     except (KeyError, TypeError, AttributeError) as error:
         raise DeviceError(f"{cdl_path}: the [latch] table of {cell['name']} has no usable {error}") from error
     nets = set().union(*(device.channel() | {device.gate.upper()} for device in devices))
@@ -98,14 +103,11 @@ def groups(cdl_path, cell):
         gate = device.gate.upper()
         return gate in nodes and bool(device.channel() & (nodes - {gate}))
 
-    def transmission(device):
-        channel = device.channel()
-        return data in channel and bool(channel & nodes)
+    cce = [device for device in devices if cross_coupled(device)]
+    core = [device for device in devices if device in cce or passes(device.gate.upper(), device.channel(), nodes)]
 
-    core = [device for device in devices if cross_coupled(device) or transmission(device)]
-
-    # footers and headers
-    ends = set().union(*(device.channel() for device in core)) - nodes - RAILS - {data}
+    # footers and headers sit on the inner sources of the CCEs
+    ends = set().union(*(device.channel() for device in cce)) - nodes - RAILS
     gating = [device for device in devices if device not in core
               and device.channel() & ends and device.channel() & RAILS]
     periphery = [device for device in devices if device not in core and device not in gating]

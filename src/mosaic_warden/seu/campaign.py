@@ -16,7 +16,7 @@ from ..build import BuildError, root
 from ..characterise.deck import NetlistError, ports_of, section_lines
 from ..characterise.plan import Cell
 from ..config import ConfigError, corners
-from ..devices import DeviceError, transistors
+from ..devices import DeviceError, passes, transistors
 from . import strike
 from .sizing import SUPPLIES, off_rail, pwl, seconds
 
@@ -50,12 +50,18 @@ class Latch:
     output: str
     output_true: bool           # Q follows the stored value
     periphery: tuple
+    data_true: bool = True      # D writes its own level as the stored value
+    data_nets: tuple = ()       # inner nets driven by a transistor gated by D, which move when D moves
 
     def levels(self, value):
         """Written level of every storage node and of the output while VALUE is stored."""
         levels = {node: value if true else 1 - value for node, true in self.nodes.items()}
         levels[self.output] = value if self.output_true else 1 - value
         return levels
+
+    def data_level(self, value):
+        """The level of D that writes VALUE."""
+        return value if self.data_true else 1 - value
 
     def strikeable(self):
         return (*self.nodes, *self.periphery)
@@ -67,15 +73,15 @@ class Latch:
         return f"v(xdut.{net.lower()})"
 
 
-def subckt_nets(path, name):
-    """Every net of the cell's transistors, in upper case, and the port order."""
+def subckt_nets(path, name, devices=False):
+    """Every net of the cell's transistors, in upper case, and the port order (and the transistors)."""
     try:
         ports = ports_of(path, name)
-        devices = transistors(path, name)
+        found = transistors(path, name)
     except (NetlistError, DeviceError) as error:
         raise CampaignError(str(error)) from None
-    nets = {net.upper() for device in devices for net in (device.drain, device.gate, device.source)}
-    return ports, nets
+    nets = {net.upper() for device in found for net in (device.drain, device.gate, device.source)}
+    return (ports, nets, found) if devices else (ports, nets)
 
 
 def read_latch(name, netlist):
@@ -85,7 +91,7 @@ def read_latch(name, netlist):
         raise CampaignError(str(error)) from None
     if cell.latch is None or len(cell.outputs) != 1:
         raise CampaignError(f"cells/{name}/cell.toml: the campaign strikes a latch with one output")
-    ports, nets = subckt_nets(netlist, name)
+    ports, nets, devices = subckt_nets(netlist, name, devices=True)
     upper = [port.upper() for port in ports]
     missing = [pin for pin in [*cell.inputs, *cell.outputs, *SUPPLIES] if pin.upper() not in upper]
     if missing:
@@ -94,19 +100,34 @@ def read_latch(name, netlist):
     if absent:
         raise CampaignError(f"{netlist}: storage nodes {' '.join(absent)} are on no transistor")
 
+    # the stored value is the level of the D-class nodes, the ones a transmission gate writes
     latch = cell.latch
+    nodes = {node.upper() for node in latch.nodes}
+    written = {node for node in latch.nodes
+               if any(node.upper() in device.channel() and passes(device.gate.upper(), device.channel(), nodes)
+                      for device in devices)}
+    held = {latch.nodes[node] for node in written}
+    if len(held) != 1:
+        raise CampaignError(f"{netlist}: the nodes written through a transmission gate ({' '.join(sorted(written))}) "
+                            f"must all hold one state of cells/{name}/cell.toml")
+    data_state = held.pop()
+    other_state = latch.state_b if data_state == latch.state else latch.state
+    stored = {data_state: 1, other_state: 0}
     output = cell.outputs[0]
-    stored = {latch.state: 1, latch.state_b: 0}
     if cell.functions[output]({**stored, **dict.fromkeys(cell.inputs, 0)}) \
-            == cell.functions[output]({latch.state: 0, latch.state_b: 1, **dict.fromkeys(cell.inputs, 0)}):
+            == cell.functions[output]({data_state: 0, other_state: 1, **dict.fromkeys(cell.inputs, 0)}):
         raise CampaignError(f"cells/{name}/cell.toml: {output} does not follow the stored value")
     output_true = bool(cell.functions[output]({**stored, **dict.fromkeys(cell.inputs, 0)}))
 
     # every inner net that is no storage node, and the output
     inner = sorted(nets - set(upper) - {node.upper() for node in latch.nodes}, key=natural)
     periphery = (*inner, output)
-    return Latch(name, tuple(ports), {node: stored[held] for node, held in latch.nodes.items()},
-                 latch.data_in, latch.enable, output, output_true, periphery)
+    # D carries the latch's state IQ, which the D-class nodes hold or complement
+    driven = {net for device in devices if device.gate.upper() == latch.data_in.upper()
+              for net in device.channel()} - {"VPWR", "VGND"}
+    return Latch(name, tuple(ports), {node: stored[state] for node, state in latch.nodes.items()},
+                 latch.data_in, latch.enable, output, output_true, periphery, data_true=data_state == latch.state,
+                 data_nets=tuple(net for net in periphery if net.upper() in driven))
 
 
 def natural(text):
@@ -117,7 +138,7 @@ def natural(text):
 
 @dataclass(frozen=True)
 class Case:
-    kind: str                   # single, pair, triple, periphery, or quiet (no strike)
+    kind: str                   # single, pair, triple, periphery, quiet (no strike) or write (through D)
     value: int                  # the value stored when struck
     nets: tuple = ()
 
@@ -211,13 +232,40 @@ class Deck:
     def sign_name(self, net):
         return f"held_{net.lower()}"
 
-    def source_lines(self):
-        """GATE low throughout, with a corner at the strike so that ngspice breaks there, and D moving to the
-        complement of the stored value."""
-        timing, vdd, value = self.timing, self.vdd, self.value
+    def waveforms(self):
+        """GATE low throughout, with a corner at the strike so that ngspice breaks there, and D moving from the
+        level that writes the stored value to its complement."""
+        timing, vdd = self.timing, self.vdd
+        level = self.latch.data_level(self.value)
         gate = [(0, 0.0), (timing.strike_ns, 0.0), (timing.stop_ns, 0.0)]
-        data = [(0, value * vdd), (D_MOVE_NS, value * vdd), (D_MOVE_NS + timing.ramp_ns, (1 - value) * vdd)]
+        data = [(0, level * vdd), (D_MOVE_NS, level * vdd), (D_MOVE_NS + timing.ramp_ns, (1 - level) * vdd)]
+        return gate, data
+
+    def source_lines(self):
+        gate, data = self.waveforms()
         return [f"vdata {self.latch.data} 0 pwl({pwl(data)})", f"venable {self.latch.enable} 0 pwl({pwl(gate)})"]
+
+    def write_lines(self):
+        """The stored value written through D, GATE open from the start and closing, D still.
+
+        Every other run starts from a .nodeset of the node map in cell.toml, so this run shows that
+        the map is what a write through D leaves behind.
+        """
+        timing, vdd, latch = self.timing, self.vdd, self.latch
+        level = latch.data_level(self.value) * vdd
+        gate = [(0, vdd), (D_MOVE_NS, vdd), (D_MOVE_NS + timing.ramp_ns, 0.0), (timing.strike_ns, 0.0)]
+        lines = ['echo "C w"', f"alter @venable[pwl] = [ {pwl(gate)} ]",
+                 f"alter @vdata[pwl] = [ {pwl([(0, level), (timing.strike_ns, level)])} ]",
+                 *[strike.alter(self.source_name(net), strike.quiet()) for net in latch.strikeable()],
+                 f"tran 1p {seconds(timing.strike_ns)} 0 {MAX_STEP_PS}p"]
+        keys = []
+        for net in [*latch.nodes, latch.output]:
+            lines.append(f"meas tran wrote_{net.lower()}_w find {self.probe(net)} at={seconds(timing.look_ns)}")
+            keys.append(f"wrote_{net.lower()}")
+        lines += [f'echo "R w {key} $&{key}_w"' for key in keys]
+        gate, data = self.waveforms()
+        lines += [f"alter @venable[pwl] = [ {pwl(gate)} ]", f"alter @vdata[pwl] = [ {pwl(data)} ]", "destroy all"]
+        return lines, keys
 
     def strike_lines(self, case):
         """Quiet every source, then arm the struck ones by the level their net had in the quiet run."""
@@ -284,12 +332,14 @@ class Deck:
         return lines, keys
 
     def text(self, cases):
-        """The deck and {case id: (case, measure keys)}; the quiet run comes first, as q."""
+        """The deck and {case id: (case, measure keys)}; the write through D comes first, as w, then the quiet
+        run, as q."""
         latch = self.latch
         other = [case.label for case in cases if case.value != self.value]
         if other:
             raise CampaignError(f"a deck of stored value {self.value} got the cases {', '.join(other)}")
-        body, keys = [], {}
+        body, measured = self.write_lines()
+        keys = {"w": (Case("write", self.value), measured)}
         for index, case in enumerate([Case("quiet", self.value), *cases]):
             case_id = f"c{index - 1}" if index else "q"
             lines, measured = self.case_lines(case, case_id)
@@ -401,6 +451,16 @@ def reached(last, stop_ns):
     return last is not None and last >= stop_ns * 1e-9 - MAX_STEP_PS * 1e-15
 
 
+def written_levels(latch, figures, vdd, value, where):
+    """The storage nodes and the output after a write of VALUE through D must sit at the node map's levels."""
+    for net, level in latch.levels(value).items():
+        volts = figures.get(f"wrote_{net.lower()}")
+        if volts is None or off_rail(volts, level, vdd) > BAND * vdd:
+            shown = "nothing" if volts is None else f"{volts:.4g} V"
+            raise CampaignError(f"{where}: after D wrote {value}, {net} reads {shown} where the node map of the "
+                                f"cell definition puts {level}")
+
+
 def quiet_levels(latch, figures, vdd, value, where):
     """Level of each strikeable net in the settled hold state; the storage nodes must sit on their rails."""
     levels = latch.levels(value)
@@ -412,8 +472,10 @@ def quiet_levels(latch, figures, vdd, value, where):
         if volts is None or moving is None:
             raise CampaignError(f"{where}: the quiet run of value {value} printed no level of {net}")
         held[net] = int(volts > vdd / 2)
-        # every net must be settled on the same rail when D moves as when the strike comes
-        if off_rail(moving, held[net], vdd) > BAND * vdd or off_rail(volts, held[net], vdd) > BAND * vdd:
+        # every net must be settled on the same rail when D moves as when the strike comes, but a net that D
+        # drives only on a rail at each moment
+        first = int(moving > vdd / 2) if net in latch.data_nets else held[net]
+        if off_rail(moving, first, vdd) > BAND * vdd or off_rail(volts, held[net], vdd) > BAND * vdd:
             raise CampaignError(f"{where}: without a strike {net} reads {moving:.4g} V when D moves and "
                                 f"{volts:.4g} V before the strike time, so the latch had not settled on {value}")
     for net, level in levels.items():
@@ -545,11 +607,13 @@ def campaign(latch, cases, header, netlist, vdd, folder, jobs, charge=strike.CHA
             problems.append(f"{log}: ngspice exited {returncode}")
         if not output.ended:
             problems.append(f"{log}: ngspice stopped before the end of its deck")
-        if "q" in output.aborted:
-            raise CampaignError(f"{where}: the quiet run of value {value} stopped: {output.aborted['q']}")
+        for case_id, run in (("w", "write through D"), ("q", "quiet run")):
+            if case_id in output.aborted:
+                raise CampaignError(f"{where}: the {run} of value {value} stopped: {output.aborted[case_id]}")
+        written_levels(latch, output.figures.get("w", {}), vdd, value, where)
         held = quiet_levels(latch, output.figures.get("q", {}), vdd, value, where)
         for case_id, (case, measured) in keys.items():
-            if case.kind == "quiet":
+            if case.kind in ("write", "quiet"):
                 continue
             result = judge(latch, case, output.figures.get(case_id, {}), measured, held, vdd,
                            Timing(), output.aborted.get(case_id))

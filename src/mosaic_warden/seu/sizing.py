@@ -11,7 +11,10 @@ from pathlib import Path
 
 from ..build import BuildError, definition, root
 from ..characterise.deck import NetlistError, models
+from ..characterise.logic import Function, FunctionError
+from ..devices import passes
 from . import strike
+from .candidates import CandidateError, kept_sizes
 
 COMMAND = "python -m mosaic_warden.seu.sizing"
 DRIVER = "mw_inv_1"
@@ -50,9 +53,13 @@ POINTS = [Point("tt_025C_1v80", "tt", 1.8, 25), Point("ss_100C_1v60", "ss", 1.6,
           Point("sf_025C_1v80", "sf", 1.8, 25), Point("sf_100C_1v60", "sf", 1.6, 100),
           Point("fs_025C_1v80", "fs", 1.8, 25), Point("fs_100C_1v60", "fs", 1.6, 100)]
 
-VARIANTS = {"chosen": "the chosen sizes",
-            "cce_pmos_0p55": "CCE PMOS 0.55 um",
-            "gating_2_fingers": "footers and headers of two fingers"}
+# each alternative changes one device group: (group, change, description)
+VARIANTS = {"chosen": (None, None, "the chosen sizes"),
+            "tg_pmos_l0p15": ("tg_pmos", {"l": "0.15"}, "transmission-gate PMOS of L 0.15 um"),
+            "phase_pmos_l0p15": ("phase_pmos", {"l": "0.15"}, "phase-inverter PMOS of L 0.15 um"),
+            "cce_pmos_l0p15": ("cce_pmos", {"l": "0.15"}, "CCE PMOS of L 0.15 um"),
+            "input_pmos_2_fingers": ("input_pmos", "two fingers", "an input inverter with two PMOS fingers"),
+            "gating_2_fingers": ("gating", "two fingers", "footers and headers of two fingers")}
 
 
 # netlists
@@ -171,17 +178,24 @@ def require_ports(netlist, wanted):
 
 @dataclass(frozen=True)
 class Latch:
+    """A latch whose stored value is the level of its D-class nodes, the ones its transmission gates write."""
     nodes: tuple
     data_nodes: tuple
     data: str
     enable: str
     output: str
+    data_true: bool = True      # the data pin writes its own level onto the D-class nodes
+    output_true: bool = True    # the output carries the level of the D-class nodes
 
     def levels(self, value):
         """Level of every storage node and of the output while VALUE is stored."""
         levels = {node: value if node in self.data_nodes else 1 - value for node in self.nodes}
-        levels[self.output] = value
+        levels[self.output] = value if self.output_true else 1 - value
         return levels
+
+    def data_level(self, value):
+        """The data pin's level that writes VALUE."""
+        return value if self.data_true else 1 - value
 
     def pairs(self):
         """Same-class pairs of storage nodes, the ones that lose the value when both flip."""
@@ -208,11 +222,31 @@ def latch_of(cell, netlist):
     if absent:
         raise SizingError(f"{netlist.path}: storage nodes {' '.join(absent)} are on no device")
     data_in = latch["data_in"]
+    upper = {node.upper() for node in nodes}
     data_nodes = tuple(node for node in nodes
-                       if any({node, data_in} == device.channel for device in netlist.devices))
+                       if any(node in device.channel and passes(device.gate.upper(),
+                                                                {net.upper() for net in device.channel}, upper)
+                              for device in netlist.devices))
     if not data_nodes:
-        raise SizingError(f"{netlist.path}: no storage node is joined to {data_in} by a transistor")
-    return Latch(nodes, data_nodes, data_in, latch["enable"], outputs[0])
+        raise SizingError(f"{netlist.path}: no storage node is written through a transmission gate")
+
+    # which state the D-class nodes hold, and so the levels of the data pin and the output
+    try:
+        state, state_b = latch["state"]
+        held = {latch["nodes"][node] for node in data_nodes}
+        others = {latch["nodes"][node] for node in nodes if node not in data_nodes}
+        function = Function(data["outputs"][outputs[0]]["function"])
+    except (KeyError, TypeError, ValueError, FunctionError) as error:
+        raise SizingError(f"{where}: no usable state, node map or output function ({error})") from None
+    if len(held) != 1 or others - {state, state_b} or held & others:
+        raise SizingError(f"{where}: the D-class nodes {' '.join(data_nodes)} must hold one state and the other "
+                          f"nodes the other")
+    data_true = held == {state}
+    try:
+        output_true = bool(function({state: 1, state_b: 0})) == data_true
+    except (KeyError, FunctionError) as error:
+        raise SizingError(f"{where}: output {outputs[0]} is no function of {state} alone ({error})") from None
+    return Latch(nodes, data_nodes, data_in, latch["enable"], outputs[0], data_true, output_true)
 
 
 def cce_devices(netlist, nodes):
@@ -228,23 +262,45 @@ def gating_devices(netlist, nodes):
             if device not in cce and device.channel & inner and device.channel & set(RAILS)]
 
 
-def variant(netlist, nodes, name):
+def group(netlist, latch, name):
+    """The devices of one group, found by their place in the circuit."""
+    upper = {node.upper() for node in latch.nodes}
+    passing = [device for device in netlist.devices
+               if passes(device.gate.upper(), {net.upper() for net in device.channel}, upper)]
+    if name == "tg_pmos":
+        return [device for device in passing if device.model == PFET]
+    if name == "cce_pmos":
+        return [device for device in cce_devices(netlist, latch.nodes) if device.model == PFET]
+    if name == "phase_pmos":
+        phases = {device.gate for device in passing if device.model == NFET}
+        return [device for device in netlist.devices
+                if device.model == PFET and device.nets[0] in phases and device.nets[2] in RAILS]
+    if name == "input_pmos":
+        return [device for device in netlist.devices if device.model == PFET and device.gate == latch.data]
+    if name == "gating":
+        return gating_devices(netlist, latch.nodes)
+    raise SizingError(f"no device group {name!r}")
+
+
+def variant(netlist, latch, name):
     """The netlist with one of the alternative sizings."""
+    if name not in VARIANTS:
+        raise SizingError(f"no sizing variant {name!r}")
+    group_name, change, _ = VARIANTS[name]
     devices = list(netlist.devices)
-    if name == "cce_pmos_0p55":
-        pmos = {device.name for device in cce_devices(netlist, nodes) if device.model == PFET}
-        devices = [Device(device.name, device.nets, device.model,
-                          tuple((key, "0.55" if key == "w" else value) for key, value in device.params))
-                   if device.name in pmos else device for device in devices]
-    elif name == "gating_2_fingers":
-        gating = gating_devices(netlist, nodes)
-        if not gating:
-            raise SizingError(f"{netlist.path}: no footer or header found")
-        for device in gating:
+    if group_name is None:
+        return netlist
+    members = group(netlist, latch, group_name)
+    if not members:
+        raise SizingError(f"{netlist.path}: variant {name} finds no device of group {group_name}")
+    if change == "two fingers":
+        for device in members:
             devices.insert(devices.index(device) + 1,
                            Device(f"{device.name}_2", device.nets, device.model, device.params))
-    elif name != "chosen":
-        raise SizingError(f"no sizing variant {name!r}")
+    else:
+        devices = [Device(device.name, device.nets, device.model,
+                          tuple((key, change.get(key, value)) for key, value in device.params))
+                   if device in members else device for device in devices]
     return Netlist(netlist.path, netlist.name, netlist.ports, tuple(devices))
 
 
@@ -399,7 +455,7 @@ class Bench:
         self.command = command
         self.committed = read_netlist(netlist_path, cell)
         self.latch = latch_of(cell, self.committed)
-        self.netlist = variant(self.committed, self.latch.nodes, variant_name)
+        self.netlist = variant(self.committed, self.latch, variant_name)
         self.netlist_path = Path(netlist_path).resolve()
         driver_path = Path(driver_path)
         if not driver_path.is_file():
@@ -429,13 +485,13 @@ class Bench:
 
         # the driver inverts, so its input starts at the level D moves to
         if case.kind == "write":
-            first = case.value
+            first = latch.data_level(case.value)
             gate = gate_fall + [(OPEN_NS, 0.0), (OPEN_NS + RAMP_NS, vdd), (OPEN_NS + PULSE_NS, vdd),
                                 (OPEN_NS + PULSE_NS + RAMP_NS, 0.0)]
             judge = OPEN_NS + PULSE_NS + RAMP_NS / 2 + SETTLE_NS
             look = OPEN_NS - 0.05
         else:
-            first = 1 - case.value
+            first = 1 - latch.data_level(case.value)
             # the strike time is a PWL point so that ngspice breaks there, which it does not at an EXP delay
             judge = STRIKE_NS + SETTLE_NS
             gate = gate_fall + [(STRIKE_NS, 0.0), (judge + 0.02, 0.0)]
@@ -488,7 +544,7 @@ class Bench:
         driver = {"A": "DI", "Y": latch.data}
         cell_ports = " ".join(self.netlist.ports)
         probes = sorted({self.probe(net) for net in [*latch.nodes, latch.output, latch.enable, latch.data]})
-        lines = [f"* made by `{self.command}`: {self.cell}, {VARIANTS[self.variant]}, at {point.name} "
+        lines = [f"* made by `{self.command}`: {self.cell}, {VARIANTS[self.variant][2]}, at {point.name} "
                  f"({point.section}, {point.vdd:g} V, {point.temp:g} C)",
                  f'.lib "{self.model_path()}" {point.section}',
                  f'.include "{self.driver_path}"',
@@ -522,7 +578,7 @@ class Bench:
         self.folder.mkdir(parents=True, exist_ok=True)
         if self.variant != "chosen":
             self.netlist_file().write_text(self.netlist.text(
-                f"* made by `{self.command}`: {self.cell} with {VARIANTS[self.variant]}, from {self.netlist_path}"))
+                f"* made by `{self.command}`: {self.cell} with {VARIANTS[self.variant][2]}, from {self.netlist_path}"))
         text, keys = self.deck(cases)
         self.deck_path.write_text(text)
         (self.folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hs\n")
@@ -600,13 +656,32 @@ def run_jobs(jobs):
         return [future.result() for future in futures]
 
 
-def sweep(cell, driver_path, points, command):
+def screened(netlist, sizes, name):
+    """Fail on a device whose (model, W, L) the candidate screen dropped or never opened."""
+    for device in netlist.devices:
+        params = dict(device.params)
+        key = (device.model, float(params["w"]), float(params["l"]))
+        if key not in sizes:
+            raise SizingError(f"{netlist.path}: {device.name} ({name}) is {params['w']}/{params['l']}, "
+                              f"which the candidate screen did not open")
+        if not sizes[key]:
+            raise SizingError(f"{netlist.path}: {device.name} ({name}) is {params['w']}/{params['l']}, "
+                              f"which the candidate screen dropped")
+
+
+def sweep(cell, driver_path, points, command, candidates):
     folder = root() / "build" / "sizing" / cell
     netlist_path = root() / "cells" / cell / f"{cell}.cdl"
+    try:
+        sizes = kept_sizes(candidates)
+    except CandidateError as error:
+        raise SizingError(str(error)) from None
 
     def bench(point, variant_name):
         name = point.name if variant_name == "chosen" else f"{variant_name}__{point.name}"
-        return Bench(cell, point, netlist_path, driver_path, folder / name, variant_name, command)
+        made = Bench(cell, point, netlist_path, driver_path, folder / name, variant_name, command)
+        screened(made.netlist, sizes, VARIANTS[variant_name][2])
+        return made
 
     chosen = [bench(point, "chosen") for point in points]
     cases = plan(chosen[0].latch)
@@ -655,6 +730,8 @@ def main(argv=None):
     parser.add_argument("cell")
     parser.add_argument("--driver", help=f"schematic of {DRIVER} (default cells/{DRIVER}/{DRIVER}.cdl)")
     parser.add_argument("--points", help="comma-separated operating points (default all six)")
+    parser.add_argument("--candidates", help="results.json of the candidate screen "
+                                             "(default build/sizing/candidates/results.json)")
     args = parser.parse_args(sys.argv[1:] if argv is None else argv)
     command = " ".join([COMMAND, *(sys.argv[1:] if argv is None else argv)])
     driver = Path(args.driver) if args.driver else root() / "cells" / DRIVER / f"{DRIVER}.cdl"
@@ -669,7 +746,9 @@ def main(argv=None):
     try:
         if not driver.is_file():
             raise SizingError(f"{driver}: the schematic of the driver {DRIVER} is missing")
-        outcome = sweep(args.cell, driver, points, command)
+        candidates = Path(args.candidates) if args.candidates \
+            else root() / "build" / "sizing" / "candidates" / "results.json"
+        outcome = sweep(args.cell, driver, points, command, candidates)
     except SizingError as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 2

@@ -62,8 +62,9 @@ class Bench:
     def case_lines(self, value, case_id):
         """Store the complement with GATE high, close, move D, then open GATE for the write."""
         vdd, ramp = self.vdd, self.ramp_ns
-        # the driver inverts, so its input starts at the value being written
-        driver_input = [(0, value * vdd), (D_MOVE_NS, value * vdd), (D_MOVE_NS + ramp, (1 - value) * vdd)]
+        # the driver inverts, so its input starts at the level D moves to
+        level = self.latch.data_level(value)
+        driver_input = [(0, level * vdd), (D_MOVE_NS, level * vdd), (D_MOVE_NS + ramp, (1 - level) * vdd)]
         gate = [(0, vdd), (GATE_FALL_NS, vdd), (GATE_FALL_NS + ramp, 0.0), (OPEN_NS, 0.0), (OPEN_NS + ramp, vdd),
                 (self.close_ns, vdd), (self.close_ns + ramp, 0.0), (self.stop_ns, 0.0)]
         lines = [f'echo "C {case_id}"', f"alter @vinput[pwl] = [ {pwl(driver_input)} ]",
@@ -130,7 +131,7 @@ class Bench:
             return WriteResult(value, "no result", note=f"the run stopped at {figures['reached'] * 1e9:.4g} ns")
         judged = [*latch.nodes, latch.output]
         before, after = latch.levels(1 - value), latch.levels(value)
-        sag = vdd - figures["data_low"] if value else figures["data_high"]
+        sag = vdd - figures["data_low"] if latch.data_level(value) else figures["data_high"]
         settled = max(off_rail(figures[f"before_{net.lower()}"], before[net], vdd) for net in judged)
         if settled > BAND * vdd:
             return WriteResult(value, "unsettled", data_sag_v=sag,
