@@ -32,7 +32,7 @@ build/lef/%.lef: build/gds/%.gds magic/lef.tcl | venv
 	$(MOSAIC) lef $*
 
 # characterisation: one ngspice process for each cell and corner
-CHARACTERISER := $(wildcard src/mosaic_warden/characterise/*.py)
+CHARACTERISER := $(wildcard src/mosaic_warden/characterise/*.py) src/mosaic_warden/config.py
 
 extracted: $(CELLS:%=build/extracted/%.spice)
 

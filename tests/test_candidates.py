@@ -1,9 +1,17 @@
 import json
+import re
+import subprocess
 
 import pytest
 
-from mosaic_warden.seu.candidates import (FACTOR, NFET, PFET, Candidate, CandidateError, Outcome, judge, kept_sizes,
-                                          neighbours, read, screen)
+from mosaic_warden.characterise.deck import section_lines
+from mosaic_warden.seu.candidates import (FACTOR, GMIN, NFET, PFET, Candidate, CandidateError, Outcome, judge,
+                                          kept_sizes, neighbours, read, screen)
+from mosaic_warden.seu.sizing import read_netlist
+
+from conftest import ROOT
+
+CELL = "mw_dicelatch_1"
 
 POINT = ("tt", 25.0)
 
@@ -87,3 +95,33 @@ def test_an_nmos_leaks_far_less_than_a_pmos(tmp_path):
     outcomes = screen([Candidate(NFET, 0.42, 0.15), Candidate(PFET, 0.42, 0.15)], tmp_path, ("tt",), (25.0,), jobs=2)
     nmos, pmos = (outcome.currents[("tt", 25.0)] for outcome in outcomes)
     assert pmos > 20 * nmos
+
+
+def test_the_latch_leaks_what_its_off_devices_add_up_to(tmp_path):
+    # state D = 0, GATE = 0, Q = 1: N2 and N4 hold 0, DB, P2B and P4B hold 1, P2 and P4 hold 0
+    netlist = read_netlist(ROOT / "cells" / CELL / f"{CELL}.cdl", CELL)
+    sizes = {device.name: (device.model, float(dict(device.params)["w"]), float(dict(device.params)["l"]))
+             for device in netlist.devices}
+    # PMOS with the gate high and the drain low: the second phase inverters, the transmission gates on N2 and
+    # N4, and the CCE PMOS that pull N2 and N4 up; NMOS with the gate low across the supply
+    pmos = ["XMI2P", "XMI4P", "XMT2P", "XMT4P", "XMC12P", "XMC34P"]
+    nmos = ["XMD1N", "XMD2N", "XMI2BN", "XMI4BN", "XMT2N", "XMT4N", "XMC12N", "XMC34N", "XMO1N", "XMO2N"]
+    candidates = sorted({Candidate(*sizes[name]) for name in pmos + nmos}, key=lambda item: item.label)
+    outcomes = {outcome.candidate: outcome for outcome in screen(candidates, tmp_path, ("tt",), (25.0,), jobs=2)}
+    added = sum(outcomes[Candidate(*sizes[name])].currents[("tt", 25.0)] for name in pmos + nmos)
+
+    deck = "\n".join([
+        "* latch leakage in one hold state", *section_lines("tt"), ".temp 25", f".option gmin={GMIN:g}",
+        f'.include "{ROOT / "cells" / CELL / f"{CELL}.cdl"}"',
+        "vpwr vpwr 0 1.8", "vd d 0 0", "vg g 0 0", f"x1 d g q 0 0 vpwr vpwr {CELL}",
+        ".nodeset v(x1.n1)=1.8 v(x1.n2)=0 v(x1.n3)=1.8 v(x1.n4)=0",
+        ".control", "op", 'echo "R $&i(vpwr) $&v(q)"', ".endc", ".end"]) + "\n"
+    (tmp_path / "latch.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "latch.sp"], cwd=tmp_path, capture_output=True, text=True)
+    match = re.search(r"^R (\S+) (\S+)$", done.stdout, re.M)
+    assert match, done.stdout + done.stderr
+    current, q = -float(match.group(1)), float(match.group(2))
+    assert q > 1.7
+    assert current == pytest.approx(added, rel=0.05)
+    # one device class fewer would be off by about a fifth
+    assert abs(current - (added - outcomes[Candidate(*sizes["XMI2P"])].currents[("tt", 25.0)] * 2)) > 0.1 * current

@@ -109,16 +109,17 @@ def restore(hand, prefix):
 
 
 def test_verdicts_agree_with_the_hand_written_deck(cases, hand):
+    # Q is !N4, so it holds the complement of the stored value, as N1 does
     def kept(prefix, value):
         return abs(hand[f"{prefix}_end_n1"] - (1 - value) * VDD) < 0.1 * VDD and \
-            abs(hand[f"{prefix}_end_q"] - value * VDD) < 0.1 * VDD
+            abs(hand[f"{prefix}_end_q"] - (1 - value) * VDD) < 0.1 * VDD
 
     assert (cases["N1/0"]["status"], kept("s1", 0)) == ("pass", True)
     assert (cases["N1+N2/0"]["status"], kept("s12", 0)) == ("pass", True)
     assert (cases["N1+N3/0"]["status"], kept("s13", 0)) == ("lost", False)
     assert (cases["N1+N4/0"]["status"], kept("s14", 0)) == ("lost", False)
     assert cases["P2B/1"]["status"] == "pass"
-    assert hand["p2b_end_n4"] > 0.9 * VDD and hand["p2b_end_q"] > 0.9 * VDD
+    assert hand["p2b_end_n4"] > 0.9 * VDD and hand["p2b_end_q"] < 0.1 * VDD
 
 
 def test_restore_times_agree_with_the_hand_written_deck(cases, hand):
@@ -196,4 +197,4 @@ def test_the_write_bench_agrees_with_the_hand_written_deck(tmp_path, hand, capsy
     records = json.loads((tmp_path / "writes.json").read_text())["writes"]
     one = next(record for record in records if record["value"] == 1)
     assert one["delay_ns"] == pytest.approx(hand["w_delay"] * 1e9, rel=TIME_TOLERANCE)
-    assert hand["w_end_q"] > 0.9 * VDD and hand["w_end_n4"] > 0.9 * VDD
+    assert hand["w_end_q"] < 0.1 * VDD and hand["w_end_n4"] > 0.9 * VDD

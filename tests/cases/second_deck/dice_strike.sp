@@ -19,12 +19,12 @@ vpwr vpwr 0 {vdd}
 
 * GATE is low throughout and each copy starts in its hold state, set by .nodeset; D goes to the
 * complement at 0.02 ns; the strike comes at 1.02 ns, which is also a corner of the GATE source,
-* so that ngspice breaks there
+* so that ngspice breaks there. The input inverter writes !D into N2 and N4, so D = 1 stores 0.
 vg g 0 pwl(0 0 {hit} 0 {stop} 0)
-vd0 d0 0 pwl(0 0 0.02n 0 {0.02n + ramp} {vdd})
-vd1 d1 0 pwl(0 {vdd} 0.02n {vdd} {0.02n + ramp} 0)
+vd0 d0 0 pwl(0 {vdd} 0.02n {vdd} {0.02n + ramp} 0)
+vd1 d1 0 pwl(0 0 0.02n 0 {0.02n + ramp} {vdd})
 
-* stored 0: N1 and N3 hold 1, N2, N4 and Q hold 0. A positive source draws current out of its node.
+* stored 0: N1, N3 and Q hold 1, N2 and N4 hold 0. A positive source draws current out of its node.
 xs1 d0 g q_s1 0 0 vpwr vpwr mw_dicelatch_1
 is1_n1 xs1.n1 0 exp(0 {amp} {hit} {tau1} {hit} {tau2})
 
@@ -53,8 +53,8 @@ xp2b d1 g q_p2b 0 0 vpwr vpwr mw_dicelatch_1
 ip2b xp2b.p2b 0 exp(0 {amp} {hit} {tau1} {hit} {tau2})
 .nodeset v(xp2b.n1)=0 v(xp2b.n2)=1.8 v(xp2b.n3)=0 v(xp2b.n4)=1.8
 
-* write 1 over 0: mw_inv_1 drives D, its input falls at 0.7 ns, GATE is open from 1.7 ns to 2.7 ns
-vwi wi 0 pwl(0 {vdd} 0.7n {vdd} {0.7n + ramp} 0)
+* write 1 over 0: mw_inv_1 drives D, its input rises at 0.7 ns so that D falls, GATE is open from 1.7 ns to 2.7 ns
+vwi wi 0 pwl(0 0 0.7n 0 {0.7n + ramp} {vdd})
 vwg wg 0 pwl(0 {vdd} 0.02n {vdd} {0.02n + ramp} 0 1.7n 0 {1.7n + ramp} {vdd} 2.7n {vdd} {2.7n + ramp} 0 {stop} 0)
 xdrv wi 0 0 vpwr vpwr wd mw_inv_1
 xw wd wg q_w 0 0 vpwr vpwr mw_dicelatch_1
@@ -97,8 +97,8 @@ meas tran s1_back_n1 when v(xs1.n1)=1.62 cross=last td=1.02n
 meas tran s1_back_n2 when v(xs1.n2)=0.18 cross=last td=1.02n
 meas tran s1_back_n3 when v(xs1.n3)=1.62 cross=last td=1.02n
 meas tran s1_back_n4 when v(xs1.n4)=0.18 cross=last td=1.02n
-meas tran s1_back_q when v(q_s1)=0.18 cross=last td=1.02n
-* the same from past each rail: above 1.98 V for a node holding 1, below -0.18 V for one holding 0
+meas tran s1_back_q when v(q_s1)=1.62 cross=last td=1.02n
+* the same from past each rail: above 1.98 V for a net holding 1, below -0.18 V for one holding 0
 let s1_away_n1 = 1.02n
 let s1_away_n2 = 1.02n
 let s1_away_n3 = 1.02n
@@ -108,7 +108,7 @@ meas tran s1_away_n1 when v(xs1.n1)=1.98 cross=last td=1.02n
 meas tran s1_away_n2 when v(xs1.n2)=-0.18 cross=last td=1.02n
 meas tran s1_away_n3 when v(xs1.n3)=1.98 cross=last td=1.02n
 meas tran s1_away_n4 when v(xs1.n4)=-0.18 cross=last td=1.02n
-meas tran s1_away_q when v(q_s1)=-0.18 cross=last td=1.02n
+meas tran s1_away_q when v(q_s1)=1.98 cross=last td=1.02n
 let p2b_back_n1 = 1.02n
 let p2b_back_n2 = 1.02n
 let p2b_back_n3 = 1.02n
@@ -118,7 +118,7 @@ meas tran p2b_back_n1 when v(xp2b.n1)=0.18 cross=last td=1.02n
 meas tran p2b_back_n2 when v(xp2b.n2)=1.62 cross=last td=1.02n
 meas tran p2b_back_n3 when v(xp2b.n3)=0.18 cross=last td=1.02n
 meas tran p2b_back_n4 when v(xp2b.n4)=1.62 cross=last td=1.02n
-meas tran p2b_back_q when v(q_p2b)=1.62 cross=last td=1.02n
+meas tran p2b_back_q when v(q_p2b)=0.18 cross=last td=1.02n
 let p2b_away_n1 = 1.02n
 let p2b_away_n2 = 1.02n
 let p2b_away_n3 = 1.02n
@@ -128,10 +128,10 @@ meas tran p2b_away_n1 when v(xp2b.n1)=-0.18 cross=last td=1.02n
 meas tran p2b_away_n2 when v(xp2b.n2)=1.98 cross=last td=1.02n
 meas tran p2b_away_n3 when v(xp2b.n3)=-0.18 cross=last td=1.02n
 meas tran p2b_away_n4 when v(xp2b.n4)=1.98 cross=last td=1.02n
-meas tran p2b_away_q when v(q_p2b)=1.98 cross=last td=1.02n
+meas tran p2b_away_q when v(q_p2b)=-0.18 cross=last td=1.02n
 
-* the write: GATE rising to Q rising, both at half the supply
-meas tran w_delay trig v(wg) val=0.9 rise=1 td=1.6n targ v(q_w) val=0.9 rise=1 td=1.6n
+* the write: GATE rising to Q falling, both at half the supply
+meas tran w_delay trig v(wg) val=0.9 rise=1 td=1.6n targ v(q_w) val=0.9 fall=1 td=1.6n
 
 echo "s1_end_n1 = $&s1_end_n1"
 echo "s1_end_n2 = $&s1_end_n2"
