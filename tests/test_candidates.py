@@ -125,3 +125,19 @@ def test_the_latch_leaks_what_its_off_devices_add_up_to(tmp_path):
     assert current == pytest.approx(added, rel=0.05)
     # one device class fewer would be off by about a fifth
     assert abs(current - (added - outcomes[Candidate(*sizes["XMI2P"])].currents[("tt", 25.0)] * 2)) > 0.1 * current
+
+
+def test_an_off_pmos_leaks_into_a_low_drain_whatever_its_source(tmp_path):
+    # the hvt PMOS's off current at 25 C flows from the well into a low terminal under a high gate
+    deck = "\n".join([
+        "* hvt PMOS, gate high, drain low, source high or low", *section_lines("tt"), ".temp 25",
+        f".option gmin={GMIN:g}", "vdd vdd 0 1.8", "vhigh dh 0 0", "vlow dl 0 0", "vsource sl 0 0",
+        f"xhigh dh vdd vdd vdd {PFET} w=0.55 l=0.15", f"xlow dl vdd sl vdd {PFET} w=0.55 l=0.15",
+        ".control", "op", 'echo "R $&i(vhigh) $&i(vlow) $&i(vsource)"', ".endc", ".end"]) + "\n"
+    (tmp_path / "pmos.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "pmos.sp"], cwd=tmp_path, capture_output=True, text=True)
+    match = re.search(r"^R (\S+) (\S+) (\S+)$", done.stdout, re.M)
+    assert match, done.stdout + done.stderr
+    high, low, source = (abs(float(value)) for value in match.groups())
+    assert high == pytest.approx(1.43e-12, rel=0.01)
+    assert low == pytest.approx(high, rel=0.01) and source == pytest.approx(high, rel=0.01)
