@@ -287,3 +287,64 @@ values in the model); that 1.0 um between DICE same-class nodes fits in one row;
 contested list needs no seed; and that the 112 contested cases recover in the model at
 the weak-NMOS section at 1.6 V and 100 C with a one-finger footer, the contested node
 staying between 0.10 and 0.34 V.
+
+
+Second review
+-------------
+
+The plan was changed after the first DICE latch was measured: the latches gained an input
+stage, channel length became a sizing variable, and the strike campaign got a cost limit per
+case. One reviewer worked cases through the changed plan with schematic models of both
+latches. The figures in the failing cases are that review's and were not run again here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R11
+     - high
+     - A Hydra-DICE strike case costs 0.56 to 0.72 s of one core at the 10 ps cap, against the
+       0.35 s limit, so CI on 2 cores would overrun.
+     - The step cap is the lever, taken only where a fixed list of cases gives the verdicts of
+       a 1 ps-capped run exactly.
+     - Open with the Hydra-DICE strike campaign (``release:bench:seu_hydra``). The DICE cost
+       per case stays open as ``study:strike_case_cost``.
+   * - R12
+     - medium
+     - A multi-finger input inverter holds DB so hard that a 50 fC strike on it stays under
+       VDD/2, so that periphery case tests nothing.
+     - ``dead_strikes`` counts storage cases only, every periphery case prints its peak, and
+       the study names each periphery net that the charge does not carry past VDD/2.
+     - The DICE periphery peaks in *Strike study* and ``reports/strike_summary.md``.
+   * - R13
+     - medium
+     - A 0.42 um hvt PMOS at L 0.45 or 0.5 um stops ngspice in section ss, and at 0.4 um reads
+       microamperes of off current there.
+     - Every (W, L) candidate is opened in sections tt, ss, ff, sf and fs at both corner
+       temperatures before a sizing run may use it.
+     - The candidate screen of *DICE latch sizing*, which drops those three PMOS sizes (and
+       the nfet 0.42/0.18 um), the sizing bench's refusal of a device the screen dropped, and
+       ``tests/test_candidates.py``, which reruns the ss section on them.
+   * - R14
+     - medium
+     - With long holding PMOS, a DICE restore time at the 10 ps cap differs from a
+       1 ps-capped run by more than 5 ps.
+     - Verdicts must agree exactly, and restore times within 1% or 10 ps, whichever is larger.
+     - Open with the step-cap study of the Hydra-DICE campaign.
+   * - R15
+     - low
+     - With the input stage, D = 0 puts 1 on the D-class nodes. A bench that set its hold
+       state from the old text would label every state with the wrong D and could drive D so
+       that DB equals the stored nodes, which hides an opened gate.
+     - Tables are written in terms of the value on the D-class nodes, and every bench reaches
+       a hold state by a write through the D pin.
+     - The sizing bench and the write bench write through D. The strike campaign finds the
+       D-class nodes as the ones a transmission gate writes, drives D to the complement of
+       their value, and begins each process with a write through D that must leave the node
+       map of the cell definition (``test_a_write_through_d_must_leave_the_node_map`` and
+       ``test_the_deck_arms_each_strike_at_a_breakpoint_with_the_stated_charge``).

@@ -303,10 +303,10 @@ def page(cell, data, ours, kit, result, latch=None):
                   f"The groups are counted in the schematic `{schematic}`, which holds "
                   f"{sum(counts.values())} transistors. The core is every transistor of a cross-coupled "
                   f"element (gate on one storage node, channel on another) and of the transmission gates "
-                  f"from {table['data_in']} into the storage nodes. The gating devices are the footers and "
-                  f"headers between a core transistor and a rail, which cut the holding devices off while "
-                  f"the latch is transparent. The periphery is the rest, such as the phase inverters and "
-                  f"the output buffer.", ""]
+                  f"that write the storage nodes. The gating devices are the footers and headers between a "
+                  f"core transistor and a rail, which cut the holding devices off while the latch is "
+                  f"transparent. The periphery is the rest: the stages at the pins and the phase "
+                  f"inverters.", ""]
 
     # side by side
     window = result["window_ns"]
