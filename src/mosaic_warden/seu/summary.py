@@ -55,8 +55,9 @@ def strike_part(bench, corners):
 
     # one row per struck set, a column per value and corner
     columns = [(name, value) for name in names for value in (0, 1)]
-    lines += ["", "Outcome of each case: pass with its restore time in ns, or the failure.", "",
-              "| Kind | Struck | " + " | ".join(f"D={value} {name}" for name, value in columns) + " |",
+    lines += ["", "Outcome of each case: pass with its restore time in ns, or the failure. The stored value is the "
+                  "value on the nodes that the transmission gates write.", "",
+              "| Kind | Struck | " + " | ".join(f"stored {value} {name}" for name, value in columns) + " |",
               "|---|---|" + "---|" * len(columns)]
     table = {}
     for name in names:

@@ -34,14 +34,14 @@ The views can be built one kind at a time:
 | `make datasheets` | the side-by-side bench against the kit cells and the datasheets, into `build/datasheets` |
 | `make block` | the routed block of `block/`, into `build/block` |
 
-The sizing runs of the DICE latch on its schematic (*DICE latch sizing* in `doc/`) are `.venv/bin/python -m mosaic_warden.seu.sizing mw_dicelatch_1`, with decks and results in `build/sizing`.
+The sizing runs of the DICE latch on its schematic (*DICE latch sizing* in `doc/`) are `.venv/bin/python -m mosaic_warden.seu.candidates`, which opens every (W, L) candidate in every model section, then `.venv/bin/python -m mosaic_warden.seu.sizing mw_dicelatch_1`, which refuses a device that the first one dropped. Decks and results go to `build/sizing`.
 
 The strike campaign and the write bench (*Strike study* in `doc/`) run inside `signoff run` as the benches `seu_dice` and `write_dice`, at every corner on the extracted netlist. They can also be run alone at a corner of the specification, with their decks, logs and per-case tables in `build/seu/CELL/CORNER`:
 
 | Command | What it does |
 |---|---|
 | `.venv/bin/mosaic-warden strike mw_dicelatch_1 --corner tt_025C_1v80` | every single, pair and triple of storage nodes and every periphery net, struck at both stored values |
-| `.venv/bin/mosaic-warden strike mw_dicelatch_1 --corner tt_025C_1v80 --cases N1+N3/0,P2B/1` | the named cases alone (struck nets, then the stored value) |
+| `.venv/bin/mosaic-warden strike mw_dicelatch_1 --corner tt_025C_1v80 --cases N1+N3/0,P2B/1` | the named cases alone (struck nets, then the stored value, which is the value on N2 and N4) |
 | `.venv/bin/mosaic-warden write mw_dicelatch_1 --corner tt_025C_1v80` | each value written over the other with D driven by `mw_inv_1` |
 | `.venv/bin/python -m mosaic_warden.seu.summary build/signoff/mosaic/spec --run RUN` | `reports/strike_summary.md` from the benches of a signoff run |
 
@@ -55,7 +55,8 @@ Every generated view is written under `build/` and never over a committed file. 
 | `src/mosaic_warden/characterise/` | the characteriser, Liberty reader and writer, and the specify writer |
 | `src/mosaic_warden/compare.py`, `datasheet.py` | the side-by-side bench against the kit cells and the datasheet writer |
 | `src/mosaic_warden/devices.py` | the core, gating and periphery transistors of a latch schematic |
-| `src/mosaic_warden/seu/` | the strike source, the strike campaign, the write bench, the strike summary and the sizing runs of the latches |
+| `src/mosaic_warden/seu/` | the strike source, the strike campaign, the write bench, the strike summary, the candidate screen and the sizing runs of the latches |
+| `src/mosaic_warden/config.py` | the reader of the corners of the signoff configuration |
 | `src/mosaic_warden/tech.py` | SKY130 layers, rules, row bands and our row plan |
 | `src/mosaic_warden/pcells/` | PCells: MOS finger stack, poly contact, contact arrays, row frame with rails, taps |
 | `magic/lef.tcl` | Magic script that writes a cell's LEF |
