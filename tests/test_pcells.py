@@ -3,6 +3,7 @@ import pytest
 
 from mosaic_warden import tech
 from mosaic_warden.pcells import LayoutError, place
+from mosaic_warden.pcells.mos import layout_plan
 
 
 @pytest.fixture
@@ -31,10 +32,35 @@ def test_width_at_a_device_limit_is_drawn(layout, device, w):
     assert place(layout, "Mos", device=device, w=w, fingers=1) is not None
 
 
-@pytest.mark.parametrize("l", [0.145, 0.155, 0.18])
-def test_any_other_length_is_refused(layout, l):
+@pytest.mark.parametrize("device", [tech.NFET, tech.PFET])
+@pytest.mark.parametrize("l", [0.145, 0.155, 0.2, 0.55])
+def test_length_off_the_model_bins_is_refused(layout, device, l):
     with pytest.raises(LayoutError, match="L ="):
-        place(layout, "Mos", device=tech.NFET, w=0.42, l=l, fingers=1)
+        place(layout, "Mos", device=device, w=0.42, l=l, fingers=1)
+
+
+def test_layout_plan_refuses_a_length_off_the_bins():
+    with pytest.raises(LayoutError, match="L ="):
+        layout_plan(1, "cc", l=0.2)
+
+
+@pytest.mark.parametrize("device", [tech.NFET, tech.PFET])
+@pytest.mark.parametrize("l", tech.LENGTHS)
+def test_every_bin_length_is_drawn(layout, device, l):
+    assert place(layout, "Mos", device=device, w=0.42, l=l, fingers=1) is not None
+
+
+def poly_boxes(cell, layout):
+    gates = db.Region(cell.begin_shapes_rec(layout.layer(*tech.layer("poly")))).merged()
+    return sorted((p.bbox() for p in gates.each()), key=lambda box: box.left)
+
+
+def test_long_gate_is_drawn_at_its_length(layout):
+    cell = place(layout, "Mos", device=tech.PFET, w=0.55, l=0.5, fingers=2, contacts="cuc")
+    boxes = poly_boxes(cell, layout)
+    assert [box.width() * layout.dbu for box in boxes] == pytest.approx([0.5, 0.5])
+    # two gates of 0.55 x 0.5
+    assert area_um2(cell, layout, "poly", "diff") == pytest.approx(0.55, abs=1e-6)
 
 
 @pytest.mark.parametrize("fingers", [0, -1])
@@ -84,10 +110,20 @@ def test_drawn_gate_area_is_w_times_l_times_fingers(layout, device, w, fingers, 
 
 def test_contacted_gate_pitch(layout):
     cell = place(layout, "Mos", device=tech.NFET, w=0.42, fingers=2)
-    gates = (db.Region(cell.begin_shapes_rec(layout.layer(*tech.layer("poly"))))).merged()
-    lefts = sorted(p.bbox().left * layout.dbu for p in gates.each())
+    lefts = [box.left * layout.dbu for box in poly_boxes(cell, layout)]
     # licon 0.17 um with 0.055 um to each gate
     assert lefts[1] - lefts[0] == pytest.approx(0.43)
+
+
+@pytest.mark.parametrize("l", [0.35, 0.5])
+def test_contacted_pitch_grows_by_the_length(layout, l):
+    cell = place(layout, "Mos", device=tech.PFET, w=0.55, l=l, fingers=2)
+    lefts = [box.left * layout.dbu for box in poly_boxes(cell, layout)]
+    # the 0.28 um contacted region between the gates stays, whatever the length
+    assert lefts[1] - lefts[0] == pytest.approx(0.28 + l)
+    regions, gates, length = layout_plan(2, "", l=l)
+    assert gates[1] - gates[0] == pytest.approx(0.28 + l)
+    assert length == pytest.approx(layout_plan(2, "")[2] + 2 * (l - 0.15))
 
 
 def test_row_frame_bands(layout):
@@ -140,3 +176,18 @@ def test_row_cell_keeps_pmos_under_the_contact_row():
     assert cell.pmos(0.135, 1, w=tech.PLAN["pfet.w_max"]) == (1.935, 2.485)
     with pytest.raises(LayoutError, match="upper contact row"):
         cell.pmos(0.135, 1, w=tech.PLAN["pfet.w_max"] + 0.005)
+
+
+def test_row_cell_passes_the_length_on():
+    from mosaic_warden.pcells.cell import RowCell
+
+    cell = RowCell("mw_case_1", 4)
+    cell.nmos(0.135, 1, l=0.35)
+    cell.pmos(0.135, 1, w=0.55, l=0.5)
+    top = cell.finish()
+    gates = db.Region(top.begin_shapes_rec(cell.layout.layer(*tech.layer("poly")))) & \
+        db.Region(top.begin_shapes_rec(cell.layout.layer(*tech.layer("diff"))))
+    widths = sorted(p.bbox().width() * cell.layout.dbu for p in gates.each())
+    assert widths == pytest.approx([0.35, 0.5])
+    with pytest.raises(LayoutError, match="L ="):
+        cell.nmos(0.135, 1, l=0.2)

@@ -489,12 +489,13 @@ RULES = {
     "nwell.enclose_ntap": 0.18,
 }
 
-# Devices we draw
+# Devices we draw, with the gate lengths of the model bins our sizing uses
 NFET = "nfet_01v8"
 PFET = "pfet_01v8_hvt"
+LENGTHS = (0.15, 0.18, 0.25, 0.35, 0.4, 0.45, 0.5)
 DEVICES = {
-    NFET: {"model": "sky130_fd_pr__nfet_01v8", "w_min": 0.42, "w_max": 0.42, "l": 0.15},
-    PFET: {"model": "sky130_fd_pr__pfet_01v8_hvt", "w_min": 0.42, "w_max": 1.0, "l": 0.15},
+    NFET: {"model": "sky130_fd_pr__nfet_01v8", "w_min": 0.42, "w_max": 0.42, "lengths": LENGTHS},
+    PFET: {"model": "sky130_fd_pr__pfet_01v8_hvt", "w_min": 0.42, "w_max": 1.0, "lengths": LENGTHS},
 }
 
 # unithd site and the kit's row bands, for a row with VGND at the bottom

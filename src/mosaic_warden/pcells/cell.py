@@ -32,21 +32,21 @@ class RowCell:
         self.top.insert(db.DCellInstArray(variant.cell_index(), trans))
         return variant
 
-    def nmos(self, x, fingers, contacts="", extra=""):
+    def nmos(self, x, fingers, contacts="", extra="", l=tech.LENGTHS[0]):
         """NMOS fingers of the plan's width with the diffusion's left end at x."""
         y = PLAN["ndiff.bottom"]
         w = tech.DEVICES[tech.NFET]["w_min"]
-        self.insert("Mos", x, y, device=tech.NFET, w=w, fingers=fingers, contacts=contacts, extra=extra)
+        self.insert("Mos", x, y, device=tech.NFET, w=w, fingers=fingers, contacts=contacts, extra=extra, l=l)
         return y, tech.snap(y + w)
 
-    def pmos(self, x, fingers, contacts="", extra="", w=None):
+    def pmos(self, x, fingers, contacts="", extra="", w=None, l=tech.LENGTHS[0]):
         """PMOS fingers hanging from the plan's upper diffusion edge."""
         w = PLAN["pfet.w_max"] if w is None else w
         if w > PLAN["pfet.w_max"] + 1e-9:
             raise geometry.LayoutError(f"PMOS W = {w} um does not fit under the upper contact row "
                                        f"(at most {PLAN['pfet.w_max']} um)")
         y = tech.snap(PLAN["pdiff.top"] - w)
-        self.insert("Mos", x, y, device=tech.PFET, w=w, fingers=fingers, contacts=contacts, extra=extra)
+        self.insert("Mos", x, y, device=tech.PFET, w=w, fingers=fingers, contacts=contacts, extra=extra, l=l)
         return y, PLAN["pdiff.top"]
 
     @staticmethod

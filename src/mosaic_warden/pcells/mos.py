@@ -26,10 +26,15 @@ def check_device(device, w, l, fingers):
         raise LayoutError(f"{device}: W = {w} um is below {limits['w_min']} um")
     if w > limits["w_max"] + 1e-9:
         raise LayoutError(f"{device}: W = {w} um is above {limits['w_max']} um; add fingers instead")
-    if abs(l - limits["l"]) > 1e-9:
-        raise LayoutError(f"{device}: L = {l} um, but every finger has L = {limits['l']} um")
+    check_length(l, limits["lengths"], device)
     if not (tech.on_grid(w) and tech.on_grid(l)):
         raise LayoutError(f"{device}: W and L must lie on the {tech.GRID} um grid")
+
+
+def check_length(l, lengths=tech.LENGTHS, device="MOS"):
+    if not any(abs(l - allowed) < 1e-9 for allowed in lengths):
+        bins = ", ".join(f"{allowed:g}" for allowed in lengths)
+        raise LayoutError(f"{device}: L = {l} um is not one of the model's length bins ({bins} um)")
 
 
 def parse_contacts(contacts, fingers):
@@ -53,14 +58,14 @@ def parse_extra(extra, fingers):
     return values
 
 
-def layout_plan(fingers, contacts, extra=""):
+def layout_plan(fingers, contacts, extra="", l=tech.LENGTHS[0]):
     """x of each region centre and each gate's left edge, and the strip length.
 
     `extra` widens regions, for example to make room for gate contacts beside a contact.
     """
+    check_length(l)
     pattern = parse_contacts(contacts, fingers)
     widen = parse_extra(extra, fingers)
-    length = R["poly.width"]
     regions, gates = [], []
     x = 0.0
     for k, mark in enumerate(pattern):
@@ -80,7 +85,7 @@ def layout_plan(fingers, contacts, extra=""):
         x += size
         if k < fingers:
             gates.append(tech.snap(x))
-            x += length
+            x += l
     return regions, gates, tech.snap(x)
 
 
@@ -90,7 +95,7 @@ def draw_mos(cell, device, w, l, fingers, contacts="", poly_below=None, poly_abo
     Returns the x of each source or drain region and each gate centre.
     """
     check_device(device, w, l, fingers)
-    regions, gates, length = layout_plan(fingers, contacts, extra)
+    regions, gates, length = layout_plan(fingers, contacts, extra, l)
     pattern = parse_contacts(contacts, fingers)
     endcap = R["poly.endcap"]
     below = endcap if poly_below is None else poly_below
