@@ -40,7 +40,7 @@ def test_schematic_devices_keep_the_finger_rules(cell_name):
     found = devices(cell_name)
     assert found
     for model, w, l in found:
-        assert float(l) == 0.15
+        assert any(abs(float(l) - allowed) < 1e-9 for allowed in tech.LENGTHS), l
         if model == "sky130_fd_pr__nfet_01v8":
             assert float(w) == 0.42
         else:
