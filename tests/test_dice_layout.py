@@ -160,9 +160,10 @@ def test_phase_nets_are_kept_from_the_nodes_and_each_other(drawn):
 
 
 def test_one_separation_by_hand(drawn):
-    phase_pair_right = 0.135 + 0.265 + 0.15 + 0.44 + 0.15 + 0.265
-    node_region_left = 2.0 + 0.265 + 0.15
-    assert node_region_left - phase_pair_right == pytest.approx(1.01)
+    # NMOS row: the P2 end of the phase pair's second stack, then the widened D end and TG gate of the chain
+    phase_pair_right = 0.695 + 0.25 + 0.15 + 0.265 + 0.085
+    node_region_left = 1.715 + 0.265 + 0.33 + 0.15
+    assert node_region_left - phase_pair_right == pytest.approx(1.015)
     measured = measure(drawn, script()["REGIONS"], [("P2", "N2")])
     assert measured[("P2", "N2")] == pytest.approx(node_region_left - phase_pair_right)
 
