@@ -34,6 +34,9 @@ Row plan
    * - contacted gate pitch
      - 0.43
      - licon 0.17 um with 0.055 um to each gate
+   * - gate length
+     - 0.15, or a longer length bin of the model up to 0.5 (``tech.LENGTHS``)
+     - a longer gate adds its extra length to the pitch
    * - series gates
      - 0.42 pitch
      - the 0.27 um the kit's own stacks keep
@@ -41,7 +44,8 @@ Row plan
 A gate contact cannot sit between a gate and a diffusion contact whose li1 runs through the
 middle of the cell, because the pads do not fit in 0.43 um. The layouts therefore bring a
 gate out on a poly arm, which passes under li1, or widen the region beside it (the MOS
-PCell's ``extra`` parameter).
+PCell's ``extra`` parameter). A 0.5 um gate is the exception: its contact fits directly
+below it, between the two li1 columns on either side.
 
 mw_einvp_1
 ----------
@@ -106,13 +110,14 @@ mw_dicelatch_1
 --------------
 
 This is the DICE latch of the architecture plan (mosaic-warden architecture, section "The
-storage cores"). Four storage nodes form a ring of four CCEs, and D is written into N2 and
-N4 through transmission gates. Footers and headers cut the holding devices off while GATE
-is high, each transmission gate has its own phase pair, and an output buffer drives Q from
-N4. Its 28 transistors sit in seven diffusion islands. The cell is 26 sites
-wide (11.96 by 2.72 um, 32.53 um2), against 12 sites (15.01 um2) for
-``sky130_fd_sc_hd__dlxtp_1``. The two halves mirror each other about the core, with N2, N1,
-P2 and P2B on the left matching N4, N3, P4 and P4B on the right.
+storage cores"). Four storage nodes form a ring of four CCEs. An input inverter makes DB
+from D, and DB is written into N2 and N4 through transmission gates. Footers and headers
+cut the holding devices off while GATE is high, each transmission gate has its own phase
+pair, and one inverter drives Q from N4. The 30 transistors sit in five diffusion islands,
+and the cell is 26 sites wide (11.96 by 2.72 um, 32.53 um2), against 12 sites (15.01 um2)
+for ``sky130_fd_sc_hd__dlxtp_1``. The two halves mirror each other about the inverters in
+the middle, with N2, P2 and P2B on the left matching N4, P4 and P4B on the right. N1 and N3
+change places between the halves.
 
 .. list-table::
    :header-rows: 1
@@ -122,77 +127,66 @@ P2 and P2B on the left matching N4, N3, P4 and P4B on the right.
      - PMOS
    * - phase pair of N2
      - P2B, gate GATE, VGND, gate P2B, P2
-     - P2B, gate GATE, VPWR, gate P2B, P2
+     - P2B, gate GATE, VPWR, gate P2B (L = 0.35), P2
    * - N2 island
-     - D, gate P2, N2, gate N3, F2, gate P2B, VGND
-     - D, gate P2B, N2, gate N1, H2, gate P2, VPWR
-   * - core, gate N4
-     - N3, gate N4, VGND
-     - N1, gate N4, VPWR
-   * - core, gate N2
-     - VGND, gate N2, N1
-     - VPWR, gate N2, N3
+     - DB, gate P2, N2, gate N3, F2, gate P2B, VGND, gate N2, N1
+     - DB, gate P2B, N2, gate N1, H2, gate P2 (W = 0.42), VPWR, gate N2, N3
+   * - inverters
+     - VGND, gate D, DB, gate D, VGND, gate N4, Q, gate N4, VGND
+     - DB, gate D, VPWR, gate N4, Q
    * - N4 island
-     - VGND, gate P4B, F4, gate N1, N4, gate P4, D
-     - VPWR, gate P4, H4, gate N3, N4, gate P4B, D
+     - N3, gate N4, VGND, gate P4B, F4, gate N1, N4, gate P4, DB
+     - N1, gate N4, VPWR, gate P4 (W = 0.42), H4, gate N3, N4, gate P4B, DB
    * - phase pair of N4
      - P4, gate P4B, VGND, gate GATE, P4B
-     - P4, gate P4B, VPWR, gate GATE, P4B
-   * - output buffer
-     - QB, gate N4, VGND, gate QB, Q
-     - QB, gate N4 (W = 0.42), VPWR, gate QB (W = 0.55), Q
+     - P4, gate P4B (L = 0.35), VPWR, gate GATE, P4B
 
-Each core island holds the NMOS and the PMOS that share a gate, so its gate runs through
-and needs one contact. The price is that N1 and N3 each have one drain in either core
-island, with the NMOS drain of one node under the PMOS drain of the other. The core island
-with gate N4 is placed next to the N2 island because its column matches the CCE gate of
-the N2 island (N3 on the NMOS, N1 on the PMOS), and the island with gate N2 matches the N4
-island the same way. So N1 and N3 cross only once, between the two core islands.
+The PMOS rows set the width. Every PMOS gate of a storage island is 0.5 um long except the
+header's, so the PMOS strip of an island is 3.125 um long against 2.775 um for its NMOS
+strip. The header is 0.42 um wide, so the strip narrows under it. Each step is at least
+0.25 um from the long gate beside it and 0.075 um from the header's endcap.
 
-In the N2 and N4 islands every gate is split. The NMOS half is contacted in the lower row
-and the PMOS half in the upper row. The transmission gates are brought out on poly arms to
-their phase pair. The NMOS arm ends in a contact that the phase pair's outer drain reaches
-in li1, and the PMOS arm joins the phase pair's second gate in poly. The footer and header
-gates are contacted beside their gates and fed in met1. The region between the CCE gate
-and the footer or header gate is widened by 0.205 um so that the two gates' contacts clear
-each other.
+Each island ends in a core column whose gate is the island's own node: XMC12N and XMC23P
+on the left, XMC34N and XMC41P on the right. N2 and N4 therefore stay in their half, and
+only N1 and N3 cross the middle. At each end of the middle, the NMOS drain of one of those
+nodes lies under the PMOS drain of the other. N1 and N3 must be 1.0 um apart there in both
+wells, and the inverters fill that space. Their strip holds the two D fingers around DB
+and the two N4 fingers around Q. N4 reaches the output gates on a poly bar in the lower
+row, from the core gate of the N4 island.
 
-N3 runs in li1 on the middle track (y = 1.27) from the CCE gate of the N2 island to the
-core. It steps up to y = 1.61 in front of the second core island to reach that island's N3
-drain. N1 runs the same way from the N4 island. It crosses N3 in met1, dropping from its
-track at x = 5.77. The other cross-connections run in met1 on six tracks:
+The transmission gates are brought out on poly arms to their phase pair, as in
+``mw_mux2_1``. The NMOS arm ends in a contact that the phase pair's outer drain reaches in
+li1, and the PMOS arm joins the phase pair's second gate in poly. The footer gate is
+contacted in the lower row and the header gate in the upper row, and both are fed in met1.
+The CCE gates are contacted above their NMOS and below their PMOS. The node on the NMOS CCE
+gate (N3 in the N2 island, N1 in the N4 island) runs in li1 on the middle track (y = 1.27)
+to the PMOS drain of the core column. Wires in met1 use these tracks:
 
 .. list-table::
    :header-rows: 1
 
    * - y (um)
-     - Left half
-     - Right half
+     - Nets
    * - 0.59
-     - N2
-     - N4
+     - DB, from the D column of one island through the inverters to the other
    * - 0.93
-     - P2B, then N2 into its core gate
-     - P4B
+     - P2B and P4B to their footers, N1 from the N2 island to x = 6.98
    * - 1.27
-     - GATE
-     - GATE
+     - N2 and N4 from their node columns to their core gates, N1 down to the li1 track, pads
+       of D and Q, and GATE's pads at the phase pairs
    * - 1.61
-     - P2
-     - P4
+     - P2 and P4 to their headers, and the last step up to each core gate
    * - 1.945
-     - N1
-     - N3
+     - N1 from the CCE of the N2 island, N3 from the N2 island to the CCE of the N4 island
    * - 2.27
-     - D
-     - D
+     - GATE, joining the two phase pairs
 
-GATE drops to y = 0.93 while it passes the met1 drop of N1. N4 drops to y = 0.45 beyond
-the N4 island, where it passes under the P4B pad on its way to the buffer. Pads on the
-track at y = 2.27 are placed only where the track at y = 1.945 is empty.
-
-The PMOS of the buffer's second inverter is 0.55 um wide and the first one's is 0.42 um,
-so the second strip overlaps the first one's plain rail end and the diffusion steps there.
+N1 leaves its CCE track at x = 4.585 and crosses the middle on the track at y = 0.93. At
+x = 6.98 it steps up to the li1 track, which the N4 island's CCE uses to reach N1. N3 stays
+on the track at y = 1.945 and drops to its NMOS drain at x = 7.375. Only GATE uses the top
+track, because a pad there would come too close to a wire on the track below. The pins D
+and Q are on li1 in the middle, each with a met1 pad that is wide enough to meet the met1
+area rule on its own, and GATE is on li1 at the left phase pair.
 
 Separations between source and drain regions (diffusion less poly), n to n and p to p, as
 measured on the GDS by ``tests/test_dice_layout.py``:
@@ -202,22 +196,21 @@ measured on the GDS by ``tests/test_dice_layout.py``:
 
    * - Pair
      - Separation (um)
-   * - N1-N2, N2-N3, N3-N4, N4-N1
-     - 1.31 each
+   * - N1-N2, N3-N4 (the least between two nodes)
+     - 1.445
+   * - N2-N3, N4-N1
+     - 1.815
    * - N1-N3
-     - 1.715
+     - 2.28
    * - N2-N4
-     - 4.865
+     - 6.4
    * - P2-N2, P4-N4 (the least between a phase net and a node)
-     - 1.01
+     - 1.015
    * - P2B-N2, P4B-N4
-     - 2.015
+     - 2.06
    * - P2-P4 (the least between the phase pairs)
-     - 7.445
+     - 9.07
 
-The cell passes signoff's drc, abutment, lvs, pex, lef, original, logic, liberty and arcs
-checks at both corners in the run of ``reports/ci_budget.md``, and the routed block holds it
-as its status latch. Its sizes come from the runs of *DICE latch sizing*. On its extracted
-netlist every single strike and every periphery strike recovers and both values are written
-from ``mw_inv_1`` at both corners, while four of the six node pairs flip it at each value
-(*Strike study*).
+This layout passes signoff's drc, abutment, lvs, lef and original checks. Its sizes come
+from the runs of *DICE latch sizing*. The Liberty, the strike study and the routed block
+have not yet been rebuilt from this layout.
