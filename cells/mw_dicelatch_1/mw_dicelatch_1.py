@@ -108,8 +108,10 @@ def build():
         for placed in (part, mirrored(part)):
             fingers, contacts, extra, l = placed["plan"]
             cell.pmos(placed["left"], fingers, contacts, extra, w=w, l=l)
-    cell.nmos(BUFFER_N["left"], 4, "ccccc", "0 0 0.12 0 0")
-    cell.pmos(BUFFER_P["left"], 2, "ccc", "0 0.12 0", w=PFET_W)
+    fingers, contacts, extra, l = BUFFER_N["plan"]
+    cell.nmos(BUFFER_N["left"], fingers, contacts, extra, l=l)
+    fingers, contacts, extra, l = BUFFER_P["plan"]
+    cell.pmos(BUFFER_P["left"], fingers, contacts, extra, w=PFET_W, l=l)
 
     def half(at):
         """One half of the latch, named as the left half; `at` maps its x onto the half being drawn."""
