@@ -11,6 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .. import tech
 from ..build import root
 from ..characterise.deck import NetlistError, section_lines
 
@@ -24,9 +25,9 @@ GMIN = 1e-15
 FACTOR = 10.0
 JOBS = 2
 
-# the finger widths a row cell can draw, and the model's length bins up to 0.5 um
-GRID = {PFET: ((0.42, 0.5, 0.55), (0.15, 0.18, 0.25, 0.35, 0.4, 0.45, 0.5)),
-        NFET: ((0.42, 0.5, 0.55), (0.15, 0.18, 0.25, 0.35, 0.4, 0.45, 0.5))}
+# the finger widths a row cell can draw, at the lengths our PCells draw
+WIDTHS = (0.42, 0.5, 0.55)
+GRID = {PFET: (WIDTHS, tech.LENGTHS), NFET: (WIDTHS, tech.LENGTHS)}
 
 
 class CandidateError(RuntimeError):
