@@ -87,7 +87,10 @@ starts with GATE high, so that the operating point at time zero is the transpare
 never a stored state picked by the solver. Its inputs are PWL sources with a fixed number of
 points, altered for each run, and the transient step is capped at 10 ps. In a setup run on
 the schematic at tt with both slews at 0.5 ns, a cap that grew with the ramp put the D to Q
-delay further from a run capped at 2 ps than signoff's arcs check allows.
+delay further from a run capped at 2 ps than signoff's arcs check allows. Hold runs are
+capped at 2 ps, because they judge the peak of a glitch on Q about 50 ps wide. On the
+extracted ``mw_dicelatch_1`` at tt, a 10 ps cap read that peak as 0.170 V where 2 ps and 1 ps
+caps read 0.217 V, enough to put the hold limit on the wrong side of 10% of VDD.
 
 .. list-table::
    :header-rows: 1
@@ -99,16 +102,18 @@ delay further from a run capped at 2 ps than signoff's arcs check allows.
    * - GATE to Q (rising_edge)
      - GATE falls over the opposite value, D moves to the new value, then GATE rises
    * - setup (setup_falling)
-     - D moves, and GATE falls a gap later. The least gap at which Q takes the new value
-       and the D to Q delay is at most 10% longer than with the gap at 2 ns
+     - D moves, and GATE falls a gap later. The least gap at which Q takes the new value,
+       the D to Q delay is at most 10% longer than with the gap at 2 ns, and every storage
+       node has settled
    * - hold (hold_falling)
      - GATE falls over the stored value, and D moves to the other value a gap later. The
-       least gap at which Q stays within 10% of VDD of its rail throughout
+       least gap at which Q stays within 10% of VDD of its rail throughout and every storage
+       node keeps its level
    * - pulse width (min_pulse_width)
      - over a stored opposite value, with D at the new one, GATE rises and falls a gap later.
        The least gap at which Q takes the value with the GATE to Q delay at most 10% longer
-       than for a 2 ns pulse, the longer of the two values, and never less than GATE's own
-       ramp, as the kit states it
+       than for a 2 ns pulse and every storage node has settled, the longer of the two
+       values, and never less than GATE's own ramp, as the kit states it
    * - leakage
      - every input state with, while GATE is low, both stored values. Each state is a copy of
        the cell in a separate operating-point deck, with ``.nodeset`` on the storage nodes and
@@ -128,7 +133,14 @@ its step, then halves the bracket until it is under 2 ps, and stops after 40 run
 written is the passing end of the bracket. A search that runs out of runs, or a setup or hold
 that reaches the earliest gap the run can hold (0.6 ns plus GATE's ramp plus half of D's ramp),
 stops the characteriser. The setup and pulse width definitions are those of the kit's
-``violation_delay_degrade_pct`` of 10.
+``violation_delay_degrade_pct`` of 10, with one addition. A run ends 1 ns after the later of
+its two edges, and there every storage node of the cell definition must be within 10% of VDD
+of its level, as well as Q. Near its setup limit the DICE latch with the input stage
+writes N2 and N4 at once but raises N1 or N3 slowly through its long CCE PMOS, so Q can read
+the new value at the end of the run while two nodes still sit near mid-rail, and the latch
+then falls back to the old value a nanosecond later. The second deck below found this in
+the first characterisation of that latch, where Q alone was judged: at the setup it gave for
+D rising, Q rose and fell back to 0 about 1.5 ns after GATE closed.
 
 Verilog timing
 --------------
@@ -150,7 +162,9 @@ does not simulate at every state are compared once with a deck written apart fro
 characteriser in ``tests/test_second_deck.py``. Signoff compares setup, hold and pulse
 width only roughly (the cell must work at the stated limit and be disturbed 30% short of it),
 so ``tests/test_latch_second_deck.py`` runs the first entry of each again in a deck of its
-own. At the limit the latch must meet its definition, and 5 ps short of it it must not: the
-hold case loses its value there, and the setup and pulse-width cases store late, with more
-than 10% push-out. That they still store is kept as two expected failures, because a reading
-of "fails to store" word for word would ask for a loss of the value.
+own. It reads Q and every storage node at the times the characteriser judges them, and its
+pulse copies write the value with the longer pulse width, 0 for the DICE latch. At the limit
+the latch must meet its definition, and 5 ps short of it it must not. That the setup and
+pulse-width cases short of their limits still store in the end is kept as two expected
+failures, because a reading of "fails to store" word for word would ask for a loss of the
+value.

@@ -202,3 +202,24 @@ def test_specify_with_a_setup_and_no_hold_fails(latch_lib, tmp_path):
     path.write_text(broken)
     with pytest.raises(specify.SpecifyError, match="hold"):
         specify.specify_block(liberty.parse(path).one("cell", CELL))
+
+
+def test_a_write_counts_only_when_every_storage_node_has_settled(deck):
+    deck.lines = []
+    deck.setup_run(1, 0.01, 0.01, "1.1 * ref")
+    text = "\n".join(deck.lines)
+    for node in ("n1", "n2", "n3", "n4"):
+        assert f"meas tran end{node} find v(xdut.{node}) at=$&tend" in text
+    ok = next(line for line in deck.lines if line.startswith("let ok"))
+    # D = 1 writes IQ = 1, which N1 and N3 hold; N2 and N4 hold its complement
+    assert "(abs(endn1 - 1.8) lt 0.18)" in ok and "(abs(endn3 - 1.8) lt 0.18)" in ok
+    assert "(abs(endn2 - 0) lt 0.18)" in ok and "(abs(endn4 - 0) lt 0.18)" in ok
+    assert "v(xdut.n2)" in deck._text(deck.lines)
+
+
+def test_hold_keeps_every_storage_node_of_the_old_value(deck):
+    deck.lines = []
+    deck.hold_run(1, 0.01, 0.01)
+    ok = next(line for line in deck.lines if line.startswith("let ok"))
+    # D rising after the close must leave IQ = 0: N2 and N4 high
+    assert "(abs(endn2 - 1.8) lt 0.18)" in ok and "(abs(endn1 - 0) lt 0.18)" in ok

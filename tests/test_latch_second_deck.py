@@ -17,8 +17,13 @@ GLITCH = 0.10
 VDD = 1.8
 # how far short of each limit the second copy runs; the search resolves 2 ps
 PAST = 5e-12
+COPIES = ("setup_at", "setup_past", "hold_at", "hold_past", "pulse_at", "pulse_past")
+NODES = ("n1", "n2", "n3", "n4")
 EXPECTED = ["setup_far", "setup_at", "setup_past", "setup_at_end", "setup_past_end", "hold_at_peak",
             "hold_past_peak", "pulse_far", "pulse_at", "pulse_past", "pulse_at_end", "pulse_past_end"]
+EXPECTED += [f"{copy}_{node}" for copy in COPIES for node in NODES]
+# D high writes IQ = 1, held by N1 and N3; the hold copies keep a stored 0
+WRITTEN = {"n1": 1, "n2": 0, "n3": 1, "n4": 0}
 
 
 def read_log(text, source):
@@ -73,13 +78,26 @@ def figures(limits, tmp_path_factory):
     return read_log(log, DECKS / DECK)
 
 
-def stores(delay, far, end):
-    return end > (1 - GLITCH) * VDD and 0 < delay <= PUSH_OUT * far
+def stores(delay, far, end, value=1):
+    """Q took VALUE no later than the push-out allows and still holds it at the end."""
+    held = end > (1 - GLITCH) * VDD if value else end < GLITCH * VDD
+    return held and 0 < delay <= PUSH_OUT * far
+
+
+def settled(figures, copy, levels):
+    """Every storage node of a copy within the band of its level when the characteriser judges it."""
+    return all(abs(figures[f"{copy}_{node}"] - level * VDD) < GLITCH * VDD for node, level in levels.items())
+
+
+def kept(levels):
+    return {node: 1 - level for node, level in levels.items()}
 
 
 def test_setup_stores_at_the_limit_and_not_just_past_it(figures):
     assert stores(figures["setup_at"], figures["setup_far"], figures["setup_at_end"]), figures
-    assert not stores(figures["setup_past"], figures["setup_far"], figures["setup_past_end"]), figures
+    assert settled(figures, "setup_at", WRITTEN), figures
+    assert not (stores(figures["setup_past"], figures["setup_far"], figures["setup_past_end"])
+                and settled(figures, "setup_past", WRITTEN)), figures
 
 
 # Listed misses: taken word for word, a case just past the setup time or the pulse width would
@@ -92,23 +110,35 @@ def test_setup_just_past_loses_the_value(figures):
 
 @pytest.mark.xfail(strict=True, reason="the pulse width is bounded by 10% push-out; 5 ps short of it the latch stores late")
 def test_pulse_just_short_loses_the_value(figures):
-    assert figures["pulse_past_end"] < (1 - GLITCH) * VDD, figures
+    assert figures["pulse_past_end"] > GLITCH * VDD, figures
 
 
 def test_hold_keeps_the_value_at_the_limit_and_not_just_past_it(figures):
-    assert figures["hold_at_peak"] < GLITCH * VDD, figures
-    assert figures["hold_past_peak"] >= GLITCH * VDD, figures
+    assert figures["hold_at_peak"] < GLITCH * VDD and settled(figures, "hold_at", kept(WRITTEN)), figures
+    assert not (figures["hold_past_peak"] < GLITCH * VDD and settled(figures, "hold_past", kept(WRITTEN))), figures
 
 
 def test_pulse_writes_at_the_limit_and_not_just_short_of_it(figures):
-    assert stores(figures["pulse_at"], figures["pulse_far"], figures["pulse_at_end"]), figures
-    assert not stores(figures["pulse_past"], figures["pulse_far"], figures["pulse_past_end"]), figures
+    # the pulse copies write 0, which puts 1 on N2 and N4
+    assert stores(figures["pulse_at"], figures["pulse_far"], figures["pulse_at_end"], 0), figures
+    assert settled(figures, "pulse_at", kept(WRITTEN)), figures
+    assert not (stores(figures["pulse_past"], figures["pulse_far"], figures["pulse_past_end"], 0)
+                and settled(figures, "pulse_past", kept(WRITTEN))), figures
 
 
-@pytest.mark.parametrize("delay, far, end, stored", [(1.09e-10, 1e-10, 1.7, True), (1.11e-10, 1e-10, 1.7, False),
-                                                     (1e-10, 1e-10, 1.63, True), (1e-10, 1e-10, 1.61, False)])
-def test_the_storing_rule_just_past_each_bound(delay, far, end, stored):
-    assert stores(delay, far, end) == stored
+@pytest.mark.parametrize("volts, settles", [(0.09 * VDD, True), (0.11 * VDD, False)])
+def test_a_node_just_past_its_band_has_not_settled(volts, settles):
+    figures = {f"setup_at_{node}": level * VDD for node, level in WRITTEN.items()}
+    figures["setup_at_n2"] = volts
+    assert settled(figures, "setup_at", WRITTEN) is settles
+
+
+@pytest.mark.parametrize("delay, far, end, value, stored", [
+    (1.09e-10, 1e-10, 1.7, 1, True), (1.11e-10, 1e-10, 1.7, 1, False),
+    (1e-10, 1e-10, 1.63, 1, True), (1e-10, 1e-10, 1.61, 1, False),
+    (1e-10, 1e-10, 0.17, 0, True), (1e-10, 1e-10, 0.19, 0, False)])
+def test_the_storing_rule_just_past_each_bound(delay, far, end, value, stored):
+    assert stores(delay, far, end, value) == stored
 
 
 def test_a_failed_crossing_outside_the_short_copies_fails():

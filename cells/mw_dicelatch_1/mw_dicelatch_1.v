@@ -20,11 +20,11 @@ module mw_dicelatch_1 (Q, D, GATE, VPWR, VGND, VPB, VNB);
   buf (Q, IQ);
 
   specify
-    (D => Q) = (0.260, 0.209);
-    (posedge GATE => (Q +: D)) = (0.403, 0.345);
-    $setuphold(negedge GATE, posedge D, 0.034, 0.002);
-    $setuphold(negedge GATE, negedge D, -0.070, 0.092);
-    $width(posedge GATE, 0.155);
+    (D => Q) = (0.304, 0.572);
+    (posedge GATE => (Q +: D)) = (0.488, 0.629);
+    $setuphold(negedge GATE, posedge D, 0.003, 0.041);
+    $setuphold(negedge GATE, negedge D, 0.395, -0.152);
+    $width(posedge GATE, 0.461);
   endspecify
 endmodule
 `endcelldefine

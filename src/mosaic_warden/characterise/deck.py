@@ -107,6 +107,7 @@ class Deck:
         self.runs = []
         self.lines = []
         self.keep = []          # (run, key) kept for the side-state choice
+        self.saved = set()      # inner nets that a run reads
 
     # sources
 
@@ -359,7 +360,8 @@ class Deck:
         lines.append(f"xdut {' '.join(self.ports)} {cell.name}")
         save = sorted({f"v({pin})" for pin in cell.inputs + cell.outputs}
                       | {f"i(vin_{pin.lower()})" for pin in cell.inputs}
-                      | {f"i(vdrv_{output.lower()})" for output in cell.three_state} | {"i(vpwr)", "i(vpb)"})
+                      | {f"i(vdrv_{output.lower()})" for output in cell.three_state} | {"i(vpwr)", "i(vpb)"}
+                      | self.saved)
         lines += [".control", "set num_threads=1", f"save {' '.join(save)}",
                   # ngspice reads a one-element vector as a scalar, which cannot be indexed
                   f"let keep = vector({max(2, len(self.keep))}) * 0 - 1",

@@ -13,6 +13,8 @@ SETTLED = 0.10           # an output within this share of VDD of its rail has se
 RESOLUTION_NS = 0.002
 SEARCH_WIDTH_NS = 0.025
 MAX_STEP_NS = 0.01
+# a hold run judges the peak of a glitch on Q some 50 ps wide, which a 10 ps cap can step over
+GLITCH_STEP_NS = 0.002
 PRE_NS = 0.6              # room for a negative setup or hold
 POST_NS = 1.0
 SEARCH_RUNS = 40
@@ -43,6 +45,7 @@ class LatchDeck(Deck):
         self.enable, self.data = cell.latch.enable, cell.latch.data_in
         self.output, = cell.outputs
         self.searches = []
+        self.saved |= {f"v(xdut.{node.lower()})" for node in cell.latch.nodes}
 
     # sources
 
@@ -78,9 +81,8 @@ class LatchDeck(Deck):
     def tran(self, stop_ns, slew_ns):
         self.tran_until(stop_ns, slew_ns)
 
-    def tran_until(self, stop, slew):
+    def tran_until(self, stop, slew, step=MAX_STEP_NS):
         """A transient to stop (ns, or ('gap', ns)); the PWL corners are breakpoints, so the cap can be loose."""
-        step = MAX_STEP_NS
         if isinstance(stop, tuple):
             self.lines.append(f"let tstop = abs(gap) + {stop[1] * 1e-9:.6g}")
             self.lines.append("let tend = tstop - 1e-12")
@@ -243,30 +245,47 @@ class LatchDeck(Deck):
         self.stores(value, f"trig v({self.data.lower()}) val={self.half()} {edge}=1", limit)
 
     def stores(self, value, trigger, limit):
-        """The delay from trigger to Q taking the value, Q at the end, and whether both are within limits."""
+        """The delay from trigger to Q taking the value, Q and the storage nodes at the end, and whether all are
+        within limits."""
         edge = "rise" if value else "fall"
         self.lines += ["let delay = 1",
                        f"meas tran delay {trigger} targ v({self.output.lower()}) val={self.half()} {edge}=1",
                        "let qend = -1",
                        f"meas tran qend find v({self.output.lower()}) at=$&tend"]
+        held = self.nodes_hold(value)
         if limit is not None:
             self.lines.append(f"let ok = (delay gt 0) and (delay lt {limit}) and "
-                              f"(abs(qend - {self.level(value):.6g}) lt {SETTLED * self.vdd:.6g})")
+                              f"(abs(qend - {self.level(value):.6g}) lt {SETTLED * self.vdd:.6g}) and {held}")
+
+    def nodes_hold(self, value):
+        """Read every storage node at the end of the run; the test that each holds its level while IQ = value.
+
+        Q alone can read as written while the nodes are still in a slow contest that later throws the value
+        back, so a write counts only when every node has settled.
+        """
+        tests = []
+        for node, holds in self.latch.nodes.items():
+            level = value if holds == self.latch.state else 1 - value
+            name = f"end{node.lower()}"
+            self.lines += [f"let {name} = -9", f"meas tran {name} find v(xdut.{node.lower()}) at=$&tend"]
+            tests.append(f"(abs({name} - {self.level(level):.6g}) lt {SETTLED * self.vdd:.6g})")
+        return " and ".join(tests)
 
     def hold_run(self, value, slew, related):
         closing = START_NS + 2 * ramp(related) + ramp(slew) + PRE_NS
         self.waveform(self.enable, 1, [(closing, 0, related)])
         self.waveform(self.data, 1 - value, [(("gap", closing), value, slew)])
-        self.tran_until(("gap", closing + ramp(related) + ramp(slew) + POST_NS), max(slew, related))
+        self.tran_until(("gap", closing + ramp(related) + ramp(slew) + POST_NS), max(slew, related), GLITCH_STEP_NS)
         out = self.output.lower()
         start = f"from={(closing - ramp(related)) * 1e-9:.6g}"
+        held = self.nodes_hold(1 - value)
         if value:
             # the stored 0 must stay low
             self.lines += ["let qx = 9", f"meas tran qx max v({out}) {start} to=$&tend",
-                           f"let ok = qx lt {GLITCH * self.vdd:.6g}"]
+                           f"let ok = (qx lt {GLITCH * self.vdd:.6g}) and {held}"]
         else:
             self.lines += ["let qx = -9", f"meas tran qx min v({out}) {start} to=$&tend",
-                           f"let ok = qx gt {(1 - GLITCH) * self.vdd:.6g}"]
+                           f"let ok = (qx gt {(1 - GLITCH) * self.vdd:.6g}) and {held}"]
 
     def pulse_run(self, value, related, limit=None):
         fall = START_NS + ramp(related)
@@ -333,6 +352,7 @@ class LatchDeck(Deck):
 
     def _text(self, body):
         scratch = ["lo", "hi", "step", "phase", "count", "gap", "ok", "atfloor", "delay", "qend", "qx", "tstop", "tend", "floorhit"]
+        scratch += [f"end{node.lower()}" for node in self.latch.nodes]
         names = {f"w{pin.lower()}{index}" for pin in self.cell.inputs for index in range(PAIRS)}
         names |= {f"seed_{search.name}" for search in self.searches} | {f"ref{search.name}" for search in self.searches}
         # scratch vectors live in the const plot, so that destroying each run's plot keeps them

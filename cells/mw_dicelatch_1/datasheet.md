@@ -11,8 +11,8 @@ The picture is `build/gds/mw_dicelatch_1.gds` as KLayout draws it with the sky13
 
 | Pin | Direction | Capacitance (fF) | Kit capacitance (fF) |
 |---|---|---|---|
-| D | input | 16.3 | 1.77 |
-| GATE | input | 5.72 | 1.75 |
+| D | input | 2.63 | 1.77 |
+| GATE | input | 6.53 | 1.75 |
 | Q | output |  |  |
 
 Our capacitances are those of our Liberty at tt_025C_1v80 (library mosaic_warden__tt_025C_1v80), and the kit's those of its own Liberty (sky130_fd_sc_hd__tt_025C_1v80), which was characterised by the kit's makers and not by our bench. VPWR, VGND, VPB and VNB are the supply and body pins, as in the kit.
@@ -22,7 +22,7 @@ Our capacitances are those of our Liberty at tt_025C_1v80 (library mosaic_warden
 | | mw_dicelatch_1 | sky130_fd_sc_hd__dlxtp_1 |
 |---|---|---|
 | Area (um2) | 32.5312 | 15.0144 |
-| Transistors | 28 | 18 |
+| Transistors | 30 | 18 |
 
 The areas are the `area` of each cell in its library at tt_025C_1v80 (mosaic_warden__tt_025C_1v80 and sky130_fd_sc_hd__tt_025C_1v80). The transistors are counted in the netlists of `signoff extract signoff/mosaic.toml mw_dicelatch_1 sky130_fd_sc_hd__dlxtp_1`.
 
@@ -30,9 +30,9 @@ The areas are the `area` of each cell in its library at tt_025C_1v80 (mosaic_war
 |---|---|
 | Core | 12 |
 | Gating | 4 |
-| Periphery | 12 |
+| Periphery | 14 |
 
-The groups are counted in the schematic `cells/mw_dicelatch_1/mw_dicelatch_1.cdl`, which holds 28 transistors. The core is every transistor of a cross-coupled element (gate on one storage node, channel on another) and of the transmission gates from D into the storage nodes. The gating devices are the footers and headers between a core transistor and a rail, which cut the holding devices off while the latch is transparent. The periphery is the rest, such as the phase inverters and the output buffer.
+The groups are counted in the schematic `cells/mw_dicelatch_1/mw_dicelatch_1.cdl`, which holds 30 transistors. The core is every transistor of a cross-coupled element (gate on one storage node, channel on another) and of the transmission gates that write the storage nodes. The gating devices are the footers and headers between a core transistor and a rail, which cut the holding devices off while the latch is transparent. The periphery is the rest: the stages at the pins and the phase inverters.
 
 ## Beside the kit cell
 
@@ -44,29 +44,29 @@ Energy is what VPWR and VPB deliver in the 4 ns from the start of the input ramp
 
 | Arc | Side state | Delay (ps) | Kit delay (ps) | Slew (ps) | Kit slew (ps) | Energy (fJ) | Kit energy (fJ) |
 |---|---|---|---|---|---|---|---|
-| D → Q rise | GATE=1 | 238 | 376 | 116 | 69.4 | -6.90 | 22.9 |
-| D → Q fall | GATE=1 | 213 | 275 | 51.4 | 36.3 | 41.0 | 29.4 |
-| GATE → Q rise | D=1 | 383 | 351 | 116 | 69.5 | 19.0 | 29.5 |
-| GATE → Q fall | D=0 | 348 | 314 | 51.3 | 36.5 | 52.9 | 31.2 |
+| D → Q rise | GATE=1 | 282 | 376 | 129 | 69.4 | 47.1 | 22.9 |
+| D → Q fall | GATE=1 | 550 | 275 | 190 | 36.3 | 63.9 | 29.4 |
+| GATE → Q rise | D=1 | 466 | 351 | 129 | 69.5 | 64.5 | 29.5 |
+| GATE → Q fall | D=0 | 600 | 314 | 176 | 36.5 | 66.9 | 31.2 |
 
 | State | Leakage (pW) | Kit leakage (pW) |
 |---|---|---|
-| D=0 GATE=0 Q=0 | 35.3 | 9.83 |
-| D=0 GATE=0 Q=1 | 28.8 | 5.76 |
-| D=0 GATE=1 Q=0 | 19.1 | 9.79 |
-| D=1 GATE=0 Q=0 | 27.2 | 12.4 |
-| D=1 GATE=0 Q=1 | 20.6 | 8.22 |
-| D=1 GATE=1 Q=1 | 20.5 | 8.21 |
+| D=0 GATE=0 Q=0 | 9.31 | 9.83 |
+| D=0 GATE=0 Q=1 | 9.62 | 5.76 |
+| D=0 GATE=1 Q=0 | 10.6 | 9.79 |
+| D=1 GATE=0 Q=0 | 14.5 | 12.4 |
+| D=1 GATE=0 Q=1 | 14.6 | 8.22 |
+| D=1 GATE=1 Q=1 | 10.7 | 8.21 |
 
 ## Timing constraints
 
 | Constraint | Ours (ps) | Kit (ps) |
 |---|---|---|
-| Setup, D rise | 34.4 | 195 |
-| Setup, D fall | -70.3 | 37.4 |
-| Hold, D rise | 1.56 | -184 |
-| Hold, D fall | 92.2 | -26.1 |
-| GATE pulse width | 155 | 177 |
+| Setup, D rise | 3.12 | 195 |
+| Setup, D fall | 395 | 37.4 |
+| Hold, D rise | 40.6 | -184 |
+| Hold, D fall | -152 | -26.1 |
+| GATE pulse width | 461 | 177 |
 
 Both columns come from the Liberty files at tt_025C_1v80 (mosaic_warden__tt_025C_1v80 and sky130_fd_sc_hd__tt_025C_1v80), read at a GATE slew of 0.01 ns and, for setup and hold, a D slew of 0.01 ns. Setup and hold are taken against GATE's falling edge, and the pulse width is the shortest high pulse on GATE that still writes. Our characteriser puts setup and pulse width where the delay to Q has grown by 10%, and hold where the stored Q moves by 10% of VDD. The kit's figures come from its makers' characterisation.
 
@@ -74,12 +74,12 @@ Both columns come from the Liberty files at tt_025C_1v80 (mosaic_warden__tt_025C
 
 Figures are compared as printed above: the capacitances and constraints from the two Liberty files, and the rest from the side-by-side bench, `python -m mosaic_warden.compare mw_dicelatch_1`, tt_025C_1v80, slew 0.1 ns, load 5 fF.
 
-- Our pin capacitance is higher than the kit's on all 2 pins, by up to 9.21 times (D: 16.3 fF against 1.77 fF).
-- Our delay is longer than the kit's on 2 of 4 arc edges, by up to 11% (GATE → Q fall: 348 ps against 314 ps).
-- Our output slew is longer than the kit's on all 4 arc edges, by up to 67% (D → Q rise: 116 ps against 69.4 ps).
-- Our energy is higher than the kit's on 2 of 4 arc edges, by up to 21.7 fJ (GATE → Q fall: 52.9 fJ against 31.2 fJ).
-- Our leakage is higher than the kit's in all 6 states, by up to 5.00 times (D=0 GATE=0 Q=1: 28.8 pW against 5.76 pW).
-- No setup time of ours is longer than the kit's.
-- Our hold time is longer than the kit's for all 2 edges of D, by up to 186 ps (Hold, D rise: 1.56 ps against -184 ps).
-- Our GATE pulse width is no longer than the kit's.
+- Our pin capacitance is higher than the kit's on all 2 pins, by up to 3.73 times (GATE: 6.53 fF against 1.75 fF).
+- Our delay is longer than the kit's on 3 of 4 arc edges, by up to 2.00 times (D → Q fall: 550 ps against 275 ps).
+- Our output slew is longer than the kit's on all 4 arc edges, by up to 5.23 times (D → Q fall: 190 ps against 36.3 ps).
+- Our energy is higher than the kit's on all 4 arc edges, by up to 35.7 fJ (GATE → Q fall: 66.9 fJ against 31.2 fJ).
+- Our leakage is higher than the kit's in 5 of 6 states, by up to 78% (D=1 GATE=0 Q=1: 14.6 pW against 8.22 pW).
+- Our setup time is longer than the kit's for 1 of 2 edges of D, by up to 358 ps (Setup, D fall: 395 ps against 37.4 ps).
+- Our hold time is longer than the kit's for 1 of 2 edges of D, by up to 225 ps (Hold, D rise: 40.6 ps against -184 ps).
+- Our GATE pulse width is longer than the kit's, 461 ps against 177 ps.
 - Our cell is larger than the kit's, 32.5312 um2 against 15.0144 um2.
