@@ -389,8 +389,82 @@ second input finger is the cheapest speed on offer, a quarter off the D to Q fal
 puts state D = 1, Q = 1 at 2.12 times the kit. We took the leakage target and pay for it in
 the edges where Q falls. Those write a 1 into N2 and N4, and on the schematic at tt they are
 390 ps from D and 418 ps from GATE, where the kit latch takes 275 ps and 314 ps. At ss and
-100 C every state of ours leaks a fifth to a quarter of the kit latch's, because the long
-PMOS barely warm up and the kit's 0.15 um ones do.
+100 C the schematic leaks a fifth to a quarter of the kit latch's, because the long PMOS
+barely warm up and the kit's 0.15 um ones do. The schematic has no junction areas, though,
+and on the drawn cell the junctions make up most of the leakage at 100 C (below).
+
+The drawn cell
+--------------
+
+The layout of ``mw_dicelatch_1`` holds these sizes in 26 sites, the width of the cell before
+the input stage. The figures below come from the extracted netlist of commit 08111d4: its
+Liberty (``make lib``), and run D1, which is ``python -m mosaic_warden.compare mw_dicelatch_1
+--corner CORNER`` at tt_025C_1v80 and ss_100C_1v60, with a 0.1 ns input slew and 5 fF on Q.
+
+.. table:: Hold leakage (pW) of the drawn cell beside the kit latch, run D1
+
+   ================  ========  =====  =====  ===========  =====  =====
+   State             tt 25 C   Kit    Ratio  ss 100 C     Kit    Ratio
+   ================  ========  =====  =====  ===========  =====  =====
+   D=0 GATE=0 Q=0    9.31      9.83   0.95   26.1         20.4   1.28
+   D=0 GATE=0 Q=1    9.62      5.76   1.67   24.0         20.5   1.17
+   D=1 GATE=0 Q=0    14.5      12.4   1.17   26.7         22.0   1.21
+   D=1 GATE=0 Q=1    14.6      8.22   1.78   24.0         22.0   1.09
+   ================  ========  =====  =====  ===========  =====  =====
+
+At tt the drawn cell leaks as its schematic does, to within 3%. At ss and 100 C the junctions
+of its 30 devices add about 20 pW to the schematic's figure, and it leaks 1.09 to 1.28 times
+the kit latch.
+
+.. table:: Delays (ps) of the drawn cell beside the kit latch, run D1
+
+   ==============  ========  =====  ===========  =====
+   Arc             tt 25 C   Kit    ss 100 C     Kit
+   ==============  ========  =====  ===========  =====
+   D to Q rise     282       376    460          595
+   D to Q fall     550       275    1021         438
+   GATE to Q rise  466       351    746          563
+   GATE to Q fall  600       314    1110         521
+   ==============  ========  =====  ===========  =====
+
+The extracted netlist makes the Q-fall edges 1.41 to 1.48 times slower than the schematic. DB,
+which runs across the cell from one transmission gate to the other, carries 2.9 fF of wiring
+capacitance, the most of any inner net of the extracted netlist. The D pin
+loads its driver with 2.63 fF at tt and 2.56 fF at ss (the Liberty files), against 1.77 fF and
+1.66 fF for the kit latch.
+
+The repair set four targets for the cell. Each is met or kept open on ``signoff/pending``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 26 28 12
+
+   * - Figure
+     - Target
+     - Drawn cell
+     - Met
+   * - D pin capacitance
+     - at most twice the kit's, 3.55 fF at tt and 3.32 fF at ss
+     - 2.63 fF at tt, 2.56 fF at ss
+     - yes
+   * - Hold leakage at tt, each state
+     - at most twice the kit's in the same D and Q
+     - at most 1.78 times (D=1 Q=1)
+     - yes
+   * - D to Q and GATE to Q at tt, slew 0.1 ns, 5 fF
+     - no more than 10% over 238/213 and 383/348 ps (rise/fall)
+     - 282/550 and 466/600 ps
+     - no
+   * - Area
+     - no larger than 32.53 um2
+     - 32.53 um2
+     - yes
+
+Only D to Q rise comes close (282 ps against 262 ps). The delays before the repair were taken
+with D as an ideal source driving both transmission gates, which the input stage no longer
+allows. A second PMOS finger in the input inverter, the cheapest speed in the alternatives
+above, would bring D to Q fall to about 410 ps at tt by the schematic's ratio and put state
+D = 1, Q = 1 at 2.12 times the kit. The miss is ``study:dice_delay`` on the pending list.
 
 What was not run
 ----------------
