@@ -73,15 +73,15 @@ class Latch:
         return f"v(xdut.{net.lower()})"
 
 
-def subckt_nets(path, name, devices=False):
-    """Every net of the cell's transistors, in upper case, and the port order (and the transistors)."""
+def subckt_nets(path, name):
+    """The port order, every net of the cell's transistors in upper case, and the transistors."""
     try:
         ports = ports_of(path, name)
         found = transistors(path, name)
     except (NetlistError, DeviceError) as error:
         raise CampaignError(str(error)) from None
     nets = {net.upper() for device in found for net in (device.drain, device.gate, device.source)}
-    return (ports, nets, found) if devices else (ports, nets)
+    return ports, nets, found
 
 
 def read_latch(name, netlist):
@@ -91,7 +91,7 @@ def read_latch(name, netlist):
         raise CampaignError(str(error)) from None
     if cell.latch is None or len(cell.outputs) != 1:
         raise CampaignError(f"cells/{name}/cell.toml: the campaign strikes a latch with one output")
-    ports, nets, devices = subckt_nets(netlist, name, devices=True)
+    ports, nets, devices = subckt_nets(netlist, name)
     upper = [port.upper() for port in ports]
     missing = [pin for pin in [*cell.inputs, *cell.outputs, *SUPPLIES] if pin.upper() not in upper]
     if missing:

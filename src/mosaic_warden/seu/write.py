@@ -46,7 +46,7 @@ class Bench:
         self.header = Path(header).resolve()
         self.netlist = Path(netlist).resolve()
         self.vdd = vdd
-        ports, _ = campaign.subckt_nets(netlist, DRIVER)
+        ports, _, _ = campaign.subckt_nets(netlist, DRIVER)
         missing = [pin for pin in DRIVER_PINS if pin not in [port.upper() for port in ports]]
         if missing:
             raise CampaignError(f"{netlist}: .subckt {DRIVER} lacks ports {' '.join(missing)}")
