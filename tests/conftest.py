@@ -32,3 +32,14 @@ def built_cells(tmp_path_factory):
             os.environ.pop("MOSAIC_ROOT")
         else:
             os.environ["MOSAIC_ROOT"] = old
+
+
+@pytest.fixture
+def split_node_map(tmp_path, monkeypatch):
+    """A project root whose DICE latch puts N2 and N4, both written from DB, in two different states."""
+    folder = tmp_path / "cells" / "mw_dicelatch_1"
+    folder.mkdir(parents=True)
+    text = (ROOT / "cells" / "mw_dicelatch_1" / "cell.toml").read_text()
+    (folder / "cell.toml").write_text(text.replace('N4 = "IQ_N"', 'N4 = "IQ"'))
+    monkeypatch.setenv("MOSAIC_ROOT", str(tmp_path))
+    return tmp_path

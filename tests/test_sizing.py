@@ -263,12 +263,7 @@ def test_a_variant_without_its_group_fails(tmp_path):
         variant(netlist, latch, "cce_pmos_0p55")
 
 
-def test_d_class_nodes_of_two_states_fail(tmp_path, monkeypatch):
-    folder = tmp_path / "cells" / CELL
-    folder.mkdir(parents=True)
-    text = (ROOT / "cells" / CELL / "cell.toml").read_text()
-    (folder / "cell.toml").write_text(text.replace('N4 = "IQ_N"', 'N4 = "IQ"'))
-    monkeypatch.setenv("MOSAIC_ROOT", str(tmp_path))
+def test_d_class_nodes_of_two_states_fail(split_node_map):
     with pytest.raises(SizingError, match="D-class nodes N2 N4 must hold one state"):
         latch_of(CELL, read_netlist(SCHEMATIC, CELL))
 

@@ -33,12 +33,7 @@ def test_the_dice_latch_is_read_from_its_schematic(dice):
     assert dice.data_level(1) == 0
 
 
-def test_d_class_nodes_that_hold_two_states_fail(tmp_path, monkeypatch):
-    folder = tmp_path / "cells" / CELL
-    folder.mkdir(parents=True)
-    text = (ROOT / "cells" / CELL / "cell.toml").read_text()
-    (folder / "cell.toml").write_text(text.replace('N4 = "IQ_N"', 'N4 = "IQ"'))
-    monkeypatch.setenv("MOSAIC_ROOT", str(tmp_path))
+def test_d_class_nodes_that_hold_two_states_fail(split_node_map):
     with pytest.raises(CampaignError, match=r"\(N2 N4\) must all hold one state"):
         campaign.read_latch(CELL, SCHEMATIC)
 
