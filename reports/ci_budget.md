@@ -1,5 +1,25 @@
 # CI stage times
 
+Run C3: `.ci/run` on a fresh clone of commit 1ccd2e0, under `taskset -c 0,1` (2 cores), with an empty HOME and `CI=true`, on 2026-12-20. It is the first run of the DICE latch with its input stage and of the characteriser that judges every storage node. It ended in `SIGNOFF OPEN` with exit status 0, 525 s of stage time in all (about 9 minutes).
+
+| Stage | What runs | 2 cores | Plan's budget (2 cores) |
+|---|---|---|---|
+| venv | fresh venv, klayout and pytest from PyPI | 10 s | 3 min |
+| views | GDS and LEF of 4 cells | 2 s | 3 min for all cells |
+| lib | extraction, characterisation of 4 cells at 2 corners, Liberty, specify blocks | 313 s | 12 min for all cells |
+| sheets | side-by-side bench against the kit cells at tt, datasheets | 44 s | not set |
+| block | the read-out block through OpenROAD flow scripts to `finish` | 44 s | 8 min |
+| test | pytest, 398 passed and 2 expected failures | 84 s | 2 min |
+| signoff | `make`, which finds everything built and runs `signoff run signoff/mosaic.toml` whole | 28 s | 10 min for the strike and write benches, the rest not set |
+
+The stages that this run did not change (sheets, block) took half as long as in run C2, so the machine under the two cores was faster than that run's, and the figures of the two runs compare only roughly. The DICE latch's hold searches now run at a 2 ps cap (*Characterisation*, section Latches). Its deck took 4 minutes a corner on this machine, with the two corners in parallel on otherwise idle cores, in `make -j2` of the two characterisations on the working tree that became commit ccc3596.
+
+Seconds per check in signoff, from `build/signoff/mosaic/report.json` of run C3: arcs 26.2, logic 21.6, spec 20.8, routed 20.1, abutment 13.8, drc 6.9, lvs 2.4, pex 2.4, lef 1.7, original 1.5, liberty 1.4, rebuilt 1.0. The strike campaign `seu_dice` in the spec check took 7.6 s of CPU at tt and 6.6 s at ss.
+
+The routed block of run C3 has 204 instances (`routed_instances`). The areas are those of run C2 below, because no cell changed its width. `mw_dicelatch_1` now has 30 transistors against the kit latch's 18.
+
+## Run C2
+
 Run C2: `.ci/run` on a fresh clone of commit fb21861, under `taskset -c 0,1` (2 cores), with an empty HOME and `CI=true`, on 2026-12-20. It ended in `SIGNOFF OPEN` with exit status 0, 789 s of stage time in all (about 13 minutes).
 
 | Stage | What runs | 2 cores | Plan's budget (2 cores) |
@@ -34,7 +54,7 @@ Signoff runs its checks side by side, so their times add up to more than the sta
 
 The spec check holds the strike campaign `seu_dice` and the write bench `write_dice` at both corners. The campaign took 13.2 s of CPU at tt and 11.0 s at ss, in two ngspice processes a corner (*Strike study*, section Cost). The signoff stage of the run on commit c96dd54, before these benches, was 40 s. The kit's checks and the Hydra-DICE benches are not built yet, so their stages do not run.
 
-## Areas
+### Areas
 
 From the same run (`area_um2` figures), beside the areas in the kit's Liberty:
 
