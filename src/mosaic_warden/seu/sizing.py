@@ -287,9 +287,9 @@ def variant(netlist, latch, name):
     if name not in VARIANTS:
         raise SizingError(f"no sizing variant {name!r}")
     group_name, change, _ = VARIANTS[name]
-    devices = list(netlist.devices)
     if group_name is None:
         return netlist
+    devices = list(netlist.devices)
     members = group(netlist, latch, group_name)
     if not members:
         raise SizingError(f"{netlist.path}: variant {name} finds no device of group {group_name}")
