@@ -169,14 +169,14 @@ with a device that the screen dropped or never opened, and names the device.
 
 .. table:: Off current (pA) of the chosen PMOS sizes, run S2
 
-   ===========  ======  ======  ======  ======  ======  ======
-   Candidate    tt 25C  tt 100C ss 25C  ss 100C ff 25C  fs 25C
-   ===========  ======  ======  ======  ======  ======  ======
-   0.55/0.15    1.43    6.06    1.60    1.99    1.55    1.86
-   0.55/0.35    1.05    1.07    1.39    1.40    0.781   1.05
-   0.55/0.5     0.747   0.755   0.875   0.880   0.637   0.747
-   0.42/0.15    2.26    3.84    2.59    2.66    2.01    2.64
-   ===========  ======  ======  ======  ======  ======  ======
+   ===========  =======  =======  =======  =======  =======  =======
+   Candidate    tt 25C   tt 100C  ss 25C   ss 100C  ff 25C   fs 25C
+   ===========  =======  =======  =======  =======  =======  =======
+   0.55/0.15    1.43     6.06     1.60     1.99     1.55     1.86
+   0.55/0.35    1.05     1.07     1.39     1.40     0.781    1.05
+   0.55/0.5     0.747    0.755    0.875    0.880    0.637    0.747
+   0.42/0.15    2.26     3.84     2.59     2.66     2.01     2.64
+   ===========  =======  =======  =======  =======  =======  =======
 
 A wider PMOS leaks less at 0.15 um and 25 C (2.26 pA at 0.42 um, 1.43 pA at 0.55 um), and more
 at 100 C in sections tt, ff and fs. The choices above rest on the lengths, where every section
@@ -358,19 +358,18 @@ latch, with a 0.1 ns input slew and 5 fF on Q:
 
 .. table:: Side-by-side at tt_025C_1v80 on the schematic, run S2
 
-   ======================  =============  =============  ===============  ====================
-   Sizing                  D to Q (ps)    GATE to Q (ps) Most leakage     In state
-                           rise / fall    rise / fall    against the kit
-   ======================  =============  =============  ===============  ====================
-   Chosen sizes            215 / 390      307 / 418      1.81 times       D=1 GATE=0 Q=1
-   TG PMOS L 0.15          204 / 324      285 / 328      2.40 times       D=1 GATE=0 Q=1
-   Phase PMOS L 0.15       214 / 393      260 / 379      1.98 times       D=1 GATE=0 Q=1
-   CCE PMOS L 0.15         207 / 347      299 / 372      2.14 times       D=0 GATE=0 Q=1
-   Input PMOS 2 fingers    217 / 293      307 / 361      2.12 times       D=1 GATE=0 Q=1
-   Gating 2 fingers        216 / 394      336 / 450      1.81 times       D=1 GATE=0 Q=1
-   sky130_fd_sc_hd__       376 / 275      351 / 314
-   dlxtp_1
-   ======================  =============  =============  ===============  ====================
+   =========================  ===============  ===============  ===============  ==============
+   Sizing                     D to Q (ps)      GATE to Q (ps)   Most leakage     In state
+                              rise / fall      rise / fall      against the kit
+   =========================  ===============  ===============  ===============  ==============
+   Chosen sizes               215 / 390        307 / 418        1.81 times       D=1 GATE=0 Q=1
+   TG PMOS L 0.15             204 / 324        285 / 328        2.40 times       D=1 GATE=0 Q=1
+   Phase PMOS L 0.15          214 / 393        260 / 379        1.98 times       D=1 GATE=0 Q=1
+   CCE PMOS L 0.15            207 / 347        299 / 372        2.14 times       D=0 GATE=0 Q=1
+   Input PMOS 2 fingers       217 / 293        307 / 361        2.12 times       D=1 GATE=0 Q=1
+   Gating 2 fingers           216 / 394        336 / 450        1.81 times       D=1 GATE=0 Q=1
+   sky130_fd_sc_hd__dlxtp_1   376 / 275        351 / 314
+   =========================  ===============  ===============  ===============  ==============
 
 .. table:: Hold leakage (pW) of the schematic beside the kit latch, run S2
 
