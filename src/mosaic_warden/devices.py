@@ -16,6 +16,11 @@ def passes(gate, channel, nodes):
     return gate not in nodes and bool(channel & nodes) and bool(channel - nodes - RAILS)
 
 
+def written_nodes(pairs, nodes):
+    """The storage nodes that a transmission-gate device writes, from (gate, channel) pairs in upper case."""
+    return {node for gate, channel in pairs if passes(gate, channel, nodes) for node in channel & nodes}
+
+
 @dataclass(frozen=True)
 class Transistor:
     name: str

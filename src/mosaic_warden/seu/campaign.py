@@ -16,7 +16,7 @@ from ..build import BuildError, root
 from ..characterise.deck import NetlistError, ports_of, section_lines
 from ..characterise.plan import Cell
 from ..config import ConfigError, corners
-from ..devices import DeviceError, passes, transistors
+from ..devices import DeviceError, transistors, written_nodes
 from . import strike
 from .sizing import SUPPLIES, off_rail, pwl, seconds
 
@@ -102,10 +102,9 @@ def read_latch(name, netlist):
 
     # the stored value is the level of the D-class nodes, the ones a transmission gate writes
     latch = cell.latch
-    nodes = {node.upper() for node in latch.nodes}
-    written = {node for node in latch.nodes
-               if any(node.upper() in device.channel() and passes(device.gate.upper(), device.channel(), nodes)
-                      for device in devices)}
+    found = written_nodes(((device.gate.upper(), device.channel()) for device in devices),
+                          {node.upper() for node in latch.nodes})
+    written = {node for node in latch.nodes if node.upper() in found}
     held = {latch.nodes[node] for node in written}
     if len(held) != 1:
         raise CampaignError(f"{netlist}: the nodes written through a transmission gate ({' '.join(sorted(written))}) "

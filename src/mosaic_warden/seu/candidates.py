@@ -72,7 +72,7 @@ def deck(candidate, section, cards, temps=TEMPS):
         drain = "vd d 0 0"
     else:
         device = f"xdut d 0 0 0 {NFET} w={candidate.width:g} l={candidate.length:g}"
-        drain = f"vd vdd d 0"
+        drain = "vd vdd d 0"
     lines = [f"* made by `{COMMAND}`: {candidate.label} off current, section {section}",
              *cards, f".option gmin={GMIN:g}", f"vdd vdd 0 {VOLTS:g}", drain, device,
              ".control", "set num_threads=1"]

@@ -12,7 +12,7 @@ from pathlib import Path
 from ..build import BuildError, definition, root
 from ..characterise.deck import NetlistError, models
 from ..characterise.logic import Function, FunctionError
-from ..devices import passes
+from ..devices import passes, written_nodes
 from . import strike
 from .candidates import CandidateError, kept_sizes
 
@@ -222,11 +222,9 @@ def latch_of(cell, netlist):
     if absent:
         raise SizingError(f"{netlist.path}: storage nodes {' '.join(absent)} are on no device")
     data_in = latch["data_in"]
-    upper = {node.upper() for node in nodes}
-    data_nodes = tuple(node for node in nodes
-                       if any(node in device.channel and passes(device.gate.upper(),
-                                                                {net.upper() for net in device.channel}, upper)
-                              for device in netlist.devices))
+    written = written_nodes(((device.gate.upper(), {net.upper() for net in device.channel})
+                             for device in netlist.devices), {node.upper() for node in nodes})
+    data_nodes = tuple(node for node in nodes if node.upper() in written)
     if not data_nodes:
         raise SizingError(f"{netlist.path}: no storage node is written through a transmission gate")
 
