@@ -6,9 +6,11 @@ import pytest
 
 from mosaic_warden.seu import strike
 from mosaic_warden.seu.candidates import kept_sizes
+from mosaic_warden.devices import contested_pairs
 from mosaic_warden.seu.sizing import (PFET, POINTS, STRIKE_NS, Bench, Case, Latch, Netlist, SizingError, check_log,
-                                      contest_margin, gating_devices, judge_strike, judge_write, latch_of, latest,
-                                      read_netlist, read_output, screened, variant, worst_point)
+                                      contest_margin, contested, contested_triples, gating_devices, group,
+                                      judge_strike, judge_write, latch_of, latest, plan, read_netlist, read_output,
+                                      screened, variant, worst_point)
 
 from conftest import ROOT
 
@@ -81,7 +83,7 @@ def strike_figures(**changed):
         figures[f"end_{net.lower()}"] = rail
         figures[f"low_{net.lower()}"] = rail - 0.05 if level else 0.0
         figures[f"high_{net.lower()}"] = rail if level else 0.05
-    figures.update(low_n2=0.2, high_n3=0.3, back=(STRIKE_NS + 0.4) * 1e-9)
+    figures.update(low_n2=0.2, high_n3=0.3, back_n2=(STRIKE_NS + 0.4) * 1e-9)
     figures.update(changed)
     return figures
 
@@ -129,7 +131,7 @@ def test_restore_counts_only_a_node_that_left_its_band(lowest, restore):
 
 def test_restore_missing_after_a_return_fails():
     with pytest.raises(SizingError, match="deck.sp case c0: N2 left its band"):
-        strike_on_n2(strike_figures(back=None))
+        strike_on_n2(strike_figures(back_n2=None))
 
 
 @pytest.mark.parametrize("n3, n1, farthest", [(0.3, 0.5, "N1"), (0.5, 0.3, "N3")])
@@ -175,8 +177,8 @@ def test_worst_point_order():
 
 def keys_of_one_strike():
     case = Case("strike", 1, "N2")
-    required = sorted(key for key in strike_figures() if key != "back")
-    return {"c0": (case, required, ["back"])}
+    required = sorted(key for key in strike_figures() if key != "back_n2")
+    return {"c0": (case, required, ["back_n2"])}
 
 
 def output(figures):
@@ -207,10 +209,10 @@ def test_deck_that_stops_early_fails():
 
 
 def test_log_errors():
-    allowed = "Error: measure  back_c0  when(WHEN) : out of interval\nError: &back_c0: no such variable.\n"
-    check_log(allowed, 0, "deck.sp", "ngspice.log", {"back_c0"})
+    allowed = "Error: measure  back_n2_c0  when(WHEN) : out of interval\nError: &back_n2_c0: no such variable.\n"
+    check_log(allowed, 0, "deck.sp", "ngspice.log", {"back_n2_c0"})
     with pytest.raises(SizingError, match=r"deck\.sp: ngspice reported .*low_n2_c0"):
-        check_log("Error: measure  low_n2_c0  min : out of interval\n", 0, "deck.sp", "ngspice.log", {"back_c0"})
+        check_log("Error: measure  low_n2_c0  min : out of interval\n", 0, "deck.sp", "ngspice.log", {"back_n2_c0"})
     with pytest.raises(SizingError, match=r"deck\.sp: ngspice exited 1"):
         check_log("", 1, "deck.sp", "ngspice.log", set())
 
@@ -286,3 +288,124 @@ def test_a_device_the_screen_dropped_or_never_opened_fails(tmp_path):
     unopened = {key: kept for key, kept in sizes.items() if key != (PFET, 0.55, 0.35)}
     with pytest.raises(SizingError, match=r"XMI2P .* 0.55/0.35, which the candidate screen did not open"):
         screened(netlist, unopened, "the chosen sizes")
+
+
+# the Hydra-DICE latch
+
+HYDRA = "mw_hydralatch_1"
+HYDRA_SCHEMATIC = ROOT / "cells" / HYDRA / f"{HYDRA}.cdl"
+
+# pairs that leave one node with two flipped neighbours, by the value on the D-class nodes, as the
+# skew list gives them
+SKEW_LIST = {0: {("N1", "N9"), ("N8", "N16"), ("N4", "N12"), ("N5", "N13")},
+             1: {("N2", "N4"), ("N13", "N15"), ("N1", "N3"), ("N14", "N16")}}
+
+
+@pytest.fixture(scope="module")
+def hydra():
+    netlist = read_netlist(HYDRA_SCHEMATIC, HYDRA)
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setenv("MOSAIC_ROOT", str(ROOT))
+        return netlist, latch_of(HYDRA, netlist)
+
+
+@pytest.mark.parametrize("value", [0, 1])
+def test_contested_pairs_of_the_hydra_latch_are_the_skew_list(hydra, value):
+    netlist, latch = hydra
+    assert set(contested(netlist, latch, value)) == SKEW_LIST[value]
+
+
+def test_the_dice_latch_has_no_contested_pair():
+    netlist = read_netlist(SCHEMATIC, CELL)
+    latch = latch_of(CELL, netlist)
+    assert contested(netlist, latch, 0) == contested(netlist, latch, 1) == []
+
+
+def test_contested_triples(hydra):
+    netlist, latch = hydra
+    cases = contested_triples(netlist, latch)
+    assert len(cases) == 112
+    for value in (0, 1):
+        triples = [case.nodes for case in cases if case.value == value]
+        assert len(triples) == len(set(triples)) == 56
+        assert all(any(set(pair) <= set(triple) for pair in SKEW_LIST[value]) for triple in triples)
+    assert plan(latch, netlist, next(point for point in POINTS if point.section == "fs"))[-112:] == cases
+    assert len(plan(latch, netlist, TT)) == 2 + 32
+
+
+@pytest.mark.parametrize("holders, contested_node", [(1, True), (2, False)])
+def test_a_node_is_contested_only_with_one_holder(holders, contested_node):
+    # M holds 0 through NMOS gated by H1 (and H2); A and B hold 1 and gate the PMOS that would pull M up
+    levels = {"M": 0, "A": 1, "B": 1, "H1": 1, "H2": 1}
+    cce = [("p", "A", "M"), ("p", "B", "M")] + [("n", f"H{index}", "M") for index in range(1, holders + 1)]
+    assert contested_pairs(cce, levels) == ([("A", "B")] if contested_node else [])
+    assert contested_pairs(cce[::-1], levels) == ([("A", "B")] if contested_node else [])
+
+
+def test_a_pusher_that_is_already_on_is_no_threat():
+    levels = {"M": 0, "A": 1, "B": 0, "H": 1}
+    assert contested_pairs([("p", "A", "M"), ("p", "B", "M"), ("n", "H", "M")], levels) == []
+
+
+def triple_figures(**changed):
+    """N1, N9 and N3 struck while 0 is stored: N1, N9 and N3 hold 1 and fall to 0.3 V."""
+    levels = {**dict.fromkeys(("N1", "N3", "N9"), 1), "N5": 0, "Q": 0}
+    latch = Latch(("N1", "N3", "N5", "N9"), ("N5",), "D", "GATE", "Q", recovers=3)
+    figures = {}
+    for net, level in levels.items():
+        rail = VDD * level
+        figures.update({f"before_{net.lower()}": rail, f"end_{net.lower()}": rail,
+                        f"low_{net.lower()}": rail - 0.05 if level else 0.0,
+                        f"high_{net.lower()}": rail if level else 0.05})
+    figures.update(low_n1=0.3, low_n9=0.3, low_n3=0.3, high_n5=0.4,
+                   back_n1=(STRIKE_NS + 0.4) * 1e-9, back_n9=(STRIKE_NS + 0.6) * 1e-9, back_n3=(STRIKE_NS + 0.5) * 1e-9)
+    figures.update(changed)
+    return latch, figures
+
+
+def strike_on_triple(**changed):
+    latch, figures = triple_figures(**changed)
+    assert latch.levels(0)["N1"] == 1 and latch.pairs() == []
+    return judge_strike(latch, "N1+N9+N3", 0, figures, VDD, "deck.sp case c0")
+
+
+def test_a_triple_restores_when_its_last_node_returns():
+    result = strike_on_triple()
+    assert (result["pass"], result["live"], result["size"]) == (True, True, 3)
+    assert result["restore_ps"] == pytest.approx(600)
+    assert result["others_node"] == "N5" and result["pair_margin_v"] is None
+    assert strike_on_triple(back_n9=(STRIKE_NS + 0.4) * 1e-9, back_n1=(STRIKE_NS + 0.6) * 1e-9)["restore_ps"] \
+        == pytest.approx(600)
+
+
+@pytest.mark.parametrize("lowest, live", [(0.49 * VDD, True), (0.51 * VDD, False)])
+def test_a_triple_is_live_only_when_every_struck_node_crosses(lowest, live):
+    assert strike_on_triple(low_n9=lowest)["live"] is live
+
+
+@pytest.mark.parametrize("volts, passed", [(0.89 * VDD, False), (0.91 * VDD, True)])
+def test_a_triple_fails_on_a_struck_node_left_off_its_rail(volts, passed):
+    result = strike_on_triple(end_n3=volts)
+    assert result["pass"] is passed
+    assert (result["restore_ps"] is None) is not passed
+
+
+def test_hydra_groups(hydra):
+    netlist, latch = hydra
+    assert (latch.recovers, latch.pairs()) == (3, [])
+    sizes = {name: len(group(netlist, latch, name)) for name in
+             ("tg_pmos", "cce_pmos", "cce_nmos", "footers", "headers", "input_pmos", "output_pmos", "phase_pmos")}
+    assert sizes == {"tg_pmos": 8, "cce_pmos": 24, "cce_nmos": 24, "footers": 4, "headers": 4, "input_pmos": 2,
+                     "output_pmos": 1, "phase_pmos": 3}
+
+
+@pytest.mark.parametrize("recovers", ["3", 0, True])
+def test_a_garbled_recovers_fails(tmp_path, monkeypatch, recovers):
+    folder = tmp_path / "cells" / HYDRA
+    folder.mkdir(parents=True)
+    text = (ROOT / "cells" / HYDRA / "cell.toml").read_text().replace("recovers = 3", f"recovers = {recovers!r}"
+                                                                       .replace("True", "true").replace("'", '"'))
+    (folder / "cell.toml").write_text(text)
+    monkeypatch.setenv("MOSAIC_ROOT", str(tmp_path))
+    with pytest.raises(SizingError, match="recovers must be a whole number"):
+        latch_of(HYDRA, read_netlist(HYDRA_SCHEMATIC, HYDRA))

@@ -123,3 +123,27 @@ def check_core(found, expected, cdl_path):
     """Fail when the core does not hold the expected number of transistors."""
     if len(found.core) != expected:
         raise DeviceError(f"{cdl_path}: the core has {len(found.core)} transistors, expected {expected}")
+
+
+def contested_pairs(cce, levels):
+    """Pairs of storage nodes whose flip leaves a node held by one device against two.
+
+    cce holds (kind, gate, node) for each CCE transistor, kind "n" or "p", node the storage node on its
+    channel; levels gives every storage node's level in the stored state. A node is contested when one
+    device holds it and at least two devices, now off, would push it to the other rail once their gate
+    nodes flip. Pairs come in the order of levels, each as (gate, gate) in that order.
+    """
+    order = list(levels)
+    pairs = []
+    for node in order:
+        level = levels[node]
+        holding = "n" if level == 0 else "p"
+        pushing = "p" if level == 0 else "n"
+        holders = [gate for kind, gate, drain in cce
+                   if drain == node and kind == holding and levels[gate] == (1 if kind == "n" else 0)]
+        pushers = sorted({gate for kind, gate, drain in cce
+                          if drain == node and kind == pushing and levels[gate] == (1 if kind == "p" else 0)},
+                         key=order.index)
+        if len(holders) == 1 and len(pushers) >= 2:
+            pairs += [(first, second) for index, first in enumerate(pushers) for second in pushers[index + 1:]]
+    return pairs

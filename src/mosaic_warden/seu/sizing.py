@@ -12,7 +12,7 @@ from pathlib import Path
 from ..build import BuildError, definition, root
 from ..characterise.deck import NetlistError, models
 from ..characterise.logic import Function, FunctionError
-from ..devices import passes, written_nodes
+from ..devices import contested_pairs, passes, written_nodes
 from . import strike
 from .candidates import CandidateError, kept_sizes
 
@@ -49,6 +49,7 @@ class Point:
 
 
 # sf is the strong-NMOS, weak-PMOS section of this kit and fs the weak-NMOS one
+WEAK_NMOS = "fs"
 POINTS = [Point("tt_025C_1v80", "tt", 1.8, 25), Point("ss_100C_1v60", "ss", 1.6, 100),
           Point("sf_025C_1v80", "sf", 1.8, 25), Point("sf_100C_1v60", "sf", 1.6, 100),
           Point("fs_025C_1v80", "fs", 1.8, 25), Point("fs_100C_1v60", "fs", 1.6, 100)]
@@ -58,8 +59,15 @@ VARIANTS = {"chosen": (None, None, "the chosen sizes"),
             "tg_pmos_l0p15": ("tg_pmos", {"l": "0.15"}, "transmission-gate PMOS of L 0.15 um"),
             "phase_pmos_l0p15": ("phase_pmos", {"l": "0.15"}, "phase-inverter PMOS of L 0.15 um"),
             "cce_pmos_l0p15": ("cce_pmos", {"l": "0.15"}, "CCE PMOS of L 0.15 um"),
-            "input_pmos_2_fingers": ("input_pmos", "two fingers", "an input inverter with two PMOS fingers"),
-            "gating_2_fingers": ("gating", "two fingers", "footers and headers of two fingers")}
+            "input_pmos_2_fingers": ("input_pmos", "two fingers", "twice the input inverter's PMOS fingers"),
+            "gating_2_fingers": ("gating", "two fingers", "footers and headers of two fingers"),
+            "tg_pmos_l0p35": ("tg_pmos", {"l": "0.35"}, "transmission-gate PMOS of L 0.35 um"),
+            "cce_pmos_l0p35": ("cce_pmos", {"l": "0.35"}, "CCE PMOS of L 0.35 um"),
+            "cce_nmos_l0p35": ("cce_nmos", {"l": "0.35"}, "CCE NMOS of L 0.35 um"),
+            "footer_l0p35": ("footers", {"l": "0.35"}, "footers of L 0.35 um"),
+            "header_l0p35": ("headers", {"l": "0.35"}, "headers of L 0.35 um"),
+            "input_pmos_l0p35": ("input_pmos", {"l": "0.35"}, "input-inverter PMOS of L 0.35 um"),
+            "output_pmos_l0p35": ("output_pmos", {"l": "0.35"}, "output-inverter PMOS of L 0.35 um")}
 
 
 # netlists
@@ -186,6 +194,7 @@ class Latch:
     output: str
     data_true: bool = True      # the data pin writes its own level onto the D-class nodes
     output_true: bool = True    # the output carries the level of the D-class nodes
+    recovers: int = 1           # the most storage nodes struck together that the core restores
 
     def levels(self, value):
         """Level of every storage node and of the output while VALUE is stored."""
@@ -198,7 +207,10 @@ class Latch:
         return value if self.data_true else 1 - value
 
     def pairs(self):
-        """Same-class pairs of storage nodes, the ones that lose the value when both flip."""
+        """Same-class pairs of storage nodes, the ones that lose the value when both flip; none in a core
+        that restores any two."""
+        if self.recovers >= 2:
+            return []
         classes = [list(self.data_nodes), [node for node in self.nodes if node not in self.data_nodes]]
         return [(first, second) for group in classes
                 for index, first in enumerate(group) for second in group[index + 1:]]
@@ -244,7 +256,10 @@ def latch_of(cell, netlist):
         output_true = bool(function({state: 1, state_b: 0})) == data_true
     except (KeyError, FunctionError) as error:
         raise SizingError(f"{where}: output {outputs[0]} is no function of {state} alone ({error})") from None
-    return Latch(nodes, data_nodes, data_in, latch["enable"], outputs[0], data_true, output_true)
+    recovers = latch.get("recovers", 1)
+    if isinstance(recovers, bool) or not isinstance(recovers, int) or recovers < 1:
+        raise SizingError(f"{where}: recovers must be a whole number of at least 1, not {recovers!r}")
+    return Latch(nodes, data_nodes, data_in, latch["enable"], outputs[0], data_true, output_true, recovers)
 
 
 def cce_devices(netlist, nodes):
@@ -269,6 +284,8 @@ def group(netlist, latch, name):
         return [device for device in passing if device.model == PFET]
     if name == "cce_pmos":
         return [device for device in cce_devices(netlist, latch.nodes) if device.model == PFET]
+    if name == "cce_nmos":
+        return [device for device in cce_devices(netlist, latch.nodes) if device.model == NFET]
     if name == "phase_pmos":
         phases = {device.gate for device in passing if device.model == NFET}
         return [device for device in netlist.devices
@@ -277,6 +294,13 @@ def group(netlist, latch, name):
         return [device for device in netlist.devices if device.model == PFET and device.gate == latch.data]
     if name == "gating":
         return gating_devices(netlist, latch.nodes)
+    if name == "footers":
+        return [device for device in gating_devices(netlist, latch.nodes) if device.model == NFET]
+    if name == "headers":
+        return [device for device in gating_devices(netlist, latch.nodes) if device.model == PFET]
+    if name == "output_pmos":
+        return [device for device in netlist.devices
+                if device.model == PFET and device.gate in latch.nodes and latch.output in device.channel]
     raise SizingError(f"no device group {name!r}")
 
 
@@ -308,8 +332,12 @@ def variant(netlist, latch, name):
 class Case:
     kind: str                   # write or strike
     value: int                  # the value written, or the value stored when struck
-    node: str = ""
+    node: str = ""              # the struck nodes, joined by +
     discharge: bool | None = None   # the strike's sense, taken from the node's level when None
+
+    @property
+    def nodes(self):
+        return tuple(self.node.split("+")) if self.node else ()
 
     def label(self):
         if self.kind == "write":
@@ -317,9 +345,36 @@ class Case:
         return f"strike {self.node}, stored {self.value}"
 
 
-def plan(latch):
+def contested(netlist, latch, value):
+    """Pairs of storage nodes that leave one node held by one device against two, for the stored value."""
+    nodes = set(latch.nodes)
+    cce = [("p" if device.model == PFET else "n", device.gate, next(iter(device.channel & nodes)))
+           for device in cce_devices(netlist, latch.nodes)]
+    levels = {node: level for node, level in latch.levels(value).items() if node in nodes}
+    return contested_pairs(cce, levels)
+
+
+def contested_triples(netlist, latch):
+    """Every triple that holds a contested pair, for both stored values, each once."""
+    cases = []
+    for value in (0, 1):
+        seen = set()
+        for first, second in contested(netlist, latch, value):
+            for third in latch.nodes:
+                triple = tuple(node for node in latch.nodes if node in {first, second, third})
+                if third in (first, second) or triple in seen:
+                    continue
+                seen.add(triple)
+                cases.append(Case("strike", value, "+".join(triple)))
+    return cases
+
+
+def plan(latch, netlist=None, point=None):
+    """Writes and single strikes everywhere, and the contested triples in the weak-NMOS section."""
     cases = [Case("write", value) for value in (0, 1)]
     cases += [Case("strike", value, node) for node in latch.nodes for value in (0, 1)]
+    if netlist is not None and point is not None and point.section == WEAK_NMOS:
+        cases += contested_triples(netlist, latch)
     return cases
 
 
@@ -349,15 +404,18 @@ def judge_write(latch, value, figures, vdd, where):
 
 def judge_strike(latch, node, value, figures, vdd, where, strike_ns=STRIKE_NS):
     levels = latch.levels(value)
-    held = levels[node]
-    key = node.lower()
-    before, lowest, highest = figures[f"before_{key}"], figures[f"low_{key}"], figures[f"high_{key}"]
-    if not strike.moved_toward(held, before, lowest, highest):
-        raise SizingError(f"{where}: the strike on {node}, which holds {held}, did not move it toward {1 - held} "
-                          f"(before {before:.4g} V, lowest {lowest:.4g} V, highest {highest:.4g} V): "
-                          f"the strike has the wrong sense or missed the node")
-    peak = lowest if held else highest
-    live = peak < vdd / 2 if held else peak > vdd / 2
+    struck = node.split("+")
+    peaks, live = {}, True
+    for each in struck:
+        held = levels[each]
+        key = each.lower()
+        before, lowest, highest = figures[f"before_{key}"], figures[f"low_{key}"], figures[f"high_{key}"]
+        if not strike.moved_toward(held, before, lowest, highest):
+            raise SizingError(f"{where}: the strike on {each}, which holds {held}, did not move it toward {1 - held} "
+                              f"(before {before:.4g} V, lowest {lowest:.4g} V, highest {highest:.4g} V): "
+                              f"the strike has the wrong sense or missed the node")
+        peaks[each] = lowest if held else highest
+        live &= peaks[each] < vdd / 2 if held else peaks[each] > vdd / 2
 
     # excursion of each node toward its other rail
     excursions = {}
@@ -366,27 +424,33 @@ def judge_strike(latch, node, value, figures, vdd, where, strike_ns=STRIKE_NS):
             excursions[other] = max(0.0, vdd - figures[f"low_{other.lower()}"])
         else:
             excursions[other] = max(0.0, figures[f"high_{other.lower()}"])
-    others = {other: excursion for other, excursion in excursions.items() if other != node}
+    others = {other: excursion for other, excursion in excursions.items() if other not in struck}
     farthest = max(others, key=others.get)
-    closest_pair = max(min(excursions[first], excursions[second]) for first, second in latch.pairs())
+    pairs = latch.pairs()
+    pair_margin = vdd / 2 - max(min(excursions[first], excursions[second]) for first, second in pairs) \
+        if pairs else None
 
     offsets = {net: off_rail(figures[f"end_{net.lower()}"], level, vdd) for net, level in levels.items()}
     passed = max(offsets.values()) <= BAND * vdd
 
-    # restore time to the last return into the band, 0 when the node never left it
-    left = off_rail(peak, held, vdd) > BAND * vdd
-    back = figures["back"]
-    if not left:
-        restore = 0.0
-    elif offsets[node] <= BAND * vdd:
-        if back is None:
-            raise SizingError(f"{where}: {node} left its band and ended in it, but its return was not measured")
-        restore = (back - strike_ns * 1e-9) * 1e12
-    else:
-        restore = None
-    return {"kind": "strike", "node": node, "value": value, "held": held, "live": live, "pass": passed,
-            "peak_v": peak, "others_v": others[farthest], "others_node": farthest,
-            "pair_margin_v": vdd / 2 - closest_pair, "restore_ps": restore,
+    # restore time to the last return into the band, 0 when a node never left it
+    restores = []
+    for each in struck:
+        if off_rail(peaks[each], levels[each], vdd) <= BAND * vdd:
+            restores.append(0.0)
+        elif offsets[each] <= BAND * vdd:
+            back = figures[f"back_{each.lower()}"]
+            if back is None:
+                raise SizingError(f"{where}: {each} left its band and ended in it, but its return was not measured")
+            restores.append((back - strike_ns * 1e-9) * 1e12)
+        else:
+            restores.append(None)
+    first = struck[0]
+    return {"kind": "strike", "node": node, "size": len(struck), "value": value, "held": levels[first],
+            "live": live, "pass": passed, "peak_v": peaks[first], "peaks_v": peaks,
+            "live_margin_v": min(off_rail(peaks[each], levels[each], vdd) for each in struck) - vdd / 2,
+            "others_v": others[farthest], "others_node": farthest,
+            "pair_margin_v": pair_margin, "restore_ps": latest(restores),
             "excursion_v": excursions, "worst_offset_v": max(offsets.values()),
             "end_v": {net: figures[f"end_{net.lower()}"] for net in levels}}
 
@@ -395,17 +459,22 @@ def summarise(point, variant_name, results):
     vdd = point.vdd
     writes = [result for result in results if result["kind"] == "write"]
     strikes = [result for result in results if result["kind"] == "strike"]
-    restores = [result["restore_ps"] for result in strikes]
+    singles = [result for result in strikes if result["size"] == 1]
+    triples = [result for result in strikes if result["size"] == 3]
+    margins = [result["pair_margin_v"] for result in singles if result["pair_margin_v"] is not None]
     return {"point": point.name, "section": point.section, "vdd": vdd, "temp": point.temp, "variant": variant_name,
             "failures": sum(not result["pass"] for result in results),
             "dead": sum(not result["live"] for result in strikes),
-            "pair_margin_pct": min(result["pair_margin_v"] / vdd * 100 for result in strikes),
-            "contest_margin_pct": contest_margin(strikes, vdd) / vdd * 100,
-            "live_margin_pct": min(off_rail(result["peak_v"], result["held"], vdd) / vdd * 100 - 50
-                                   for result in strikes),
+            "pair_margin_pct": min(margins) / vdd * 100 if margins else None,
+            "contest_margin_pct": contest_margin(singles, vdd) / vdd * 100,
+            "live_margin_pct": min(result["live_margin_v"] for result in strikes) / vdd * 100,
             "slowest_write_ps": latest([result["nodes_ps"] for result in writes]),
             "slowest_output_ps": latest([result["output_ps"] for result in writes]),
-            "longest_restore_ps": latest(restores),
+            "longest_restore_ps": latest([result["restore_ps"] for result in strikes]),
+            "triples": len(triples),
+            "triple_failures": sum(not result["pass"] for result in triples),
+            "triple_dead": sum(not result["live"] for result in triples),
+            "longest_triple_restore_ps": latest([result["restore_ps"] for result in triples]) if triples else None,
             "cases": results}
 
 
@@ -499,7 +568,7 @@ class Bench:
         lines.append(f"alter @vdi[pwl] = [ {pwl(driver_input)} ]")
         lines.append(f"alter @vgate[pwl] = [ {pwl(gate)} ]")
         for node in latch.nodes:
-            if case.kind == "strike" and node == case.node:
+            if case.kind == "strike" and node in case.nodes:
                 discharge = latch.levels(case.value)[node] == 1 if case.discharge is None else case.discharge
                 lines.append(strike.alter(self.strike_name(node), strike.values(STRIKE_NS * 1e-9, discharge)))
             else:
@@ -523,10 +592,11 @@ class Bench:
             for node in latch.nodes:
                 self.measure(lines, required, case_id, f"low_{node.lower()}", f"min {self.probe(node)} {window}")
                 self.measure(lines, required, case_id, f"high_{node.lower()}", f"max {self.probe(node)} {window}")
-            held = latch.levels(case.value)[case.node]
-            edge, level = ("rise", 1 - BAND) if held else ("fall", BAND)
-            self.measure(lines, optional, case_id, "back",
-                         f"when {self.probe(case.node)}={level * vdd:.6g} {edge}=last td={seconds(STRIKE_NS)}")
+            for node in case.nodes:
+                held = latch.levels(case.value)[node]
+                edge, level = ("rise", 1 - BAND) if held else ("fall", BAND)
+                self.measure(lines, optional, case_id, f"back_{node.lower()}",
+                             f"when {self.probe(node)}={level * vdd:.6g} {edge}=last td={seconds(STRIKE_NS)}")
         for key in required + optional:
             lines.append(f'echo "R {case_id} {key} $&{key}_{case_id}"')
         lines.append("destroy all")
@@ -647,9 +717,9 @@ def read_output(text, deck_path, keys):
 
 # the whole sweep
 
-def run_jobs(jobs):
+def run_jobs(jobs, workers=None):
     """Run (bench, cases) pairs, at most JOBS ngspice processes at once."""
-    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+    with ThreadPoolExecutor(max_workers=workers or JOBS) as pool:
         futures = [pool.submit(bench.run, cases) for bench, cases in jobs]
         return [future.result() for future in futures]
 
@@ -681,10 +751,21 @@ def sweep(cell, driver_path, points, command, candidates):
         screened(made.netlist, sizes, VARIANTS[variant_name][2])
         return made
 
+    # the contested triples run in their own decks, beside the point's writes and single strikes
     chosen = [bench(point, "chosen") for point in points]
     cases = plan(chosen[0].latch)
-    summaries = [summarise(item.point, "chosen", results)
-                 for item, results in zip(chosen, run_jobs([(item, cases) for item in chosen]))]
+    jobs = [(item, cases) for item in chosen]
+    for index, item in enumerate(chosen):
+        triples = plan(item.latch, item.netlist, item.point)[len(cases):]
+        if triples:
+            extra = Bench(cell, item.point, netlist_path, driver_path, folder / f"{item.point.name}__triples",
+                          "chosen", command)
+            jobs.append((extra, triples))
+    outcomes = run_jobs(jobs)
+    found = {item.point.name: [] for item in chosen}
+    for (item, _), results in zip(jobs, outcomes):
+        found[item.point.name] += results
+    summaries = [summarise(item.point, "chosen", found[item.point.name]) for item in chosen]
     worst = worst_point(summaries)
     point = next(item for item in points if item.name == worst["point"])
     others = [bench(point, name) for name in VARIANTS if name != "chosen"]
@@ -695,10 +776,10 @@ def sweep(cell, driver_path, points, command, candidates):
             "tau2_ps": strike.TAU2 * 1e12, "summaries": summaries}
 
 
-def figure(value, digits=0):
+def figure(value, digits=0, unit=""):
     if value is None:
         return "none"
-    return f"{value:.{digits}f}"
+    return f"{value:.{digits}f}{unit}"
 
 
 def table(outcome):
@@ -707,18 +788,29 @@ def table(outcome):
     for summary in outcome["summaries"]:
         lines.append(f"{summary['point']} {summary['variant']}: {summary['failures']} failing, "
                      f"{summary['dead']} dead, contest margin {summary['contest_margin_pct']:.1f}%, "
-                     f"pair margin {summary['pair_margin_pct']:.1f}%, live margin {summary['live_margin_pct']:.1f}% "
+                     f"pair margin {figure(summary['pair_margin_pct'], 1, '%')}, "
+                     f"live margin {summary['live_margin_pct']:.1f}% "
                      f"of VDD, longest restore {figure(summary['longest_restore_ps'])} ps")
+        if summary["triples"]:
+            lines.append(f"  contested triples: {summary['triples']}, {summary['triple_failures']} failing, "
+                         f"{summary['triple_dead']} dead, longest restore "
+                         f"{figure(summary['longest_triple_restore_ps'])} ps")
         for case in summary["cases"]:
             verdict = "pass" if case["pass"] else "FAIL"
             if case["kind"] == "write":
                 lines.append(f"  write {case['value']}  {verdict}  nodes {figure(case['nodes_ps'])} ps  "
                              f"Q {figure(case['output_ps'])} ps  worst offset {case['worst_offset_v']:.3f} V")
+            elif case["size"] == 1:
+                live = "live" if case["live"] else "DEAD"
+                pair = "" if case["pair_margin_v"] is None else f"pair margin {case['pair_margin_v']:.3f} V  "
+                lines.append(f"  {case['node']} stored {case['value']}  {verdict}  {live}  "
+                             f"peak {case['peak_v']:.3f} V  others {case['others_v']:.3f} V ({case['others_node']})  "
+                             f"{pair}restore {figure(case['restore_ps'])} ps")
             else:
                 live = "live" if case["live"] else "DEAD"
                 lines.append(f"  {case['node']} stored {case['value']}  {verdict}  {live}  "
-                             f"peak {case['peak_v']:.3f} V  others {case['others_v']:.3f} V ({case['others_node']})  "
-                             f"pair margin {case['pair_margin_v']:.3f} V  restore {figure(case['restore_ps'])} ps")
+                             f"others {case['others_v']:.3f} V ({case['others_node']})  "
+                             f"restore {figure(case['restore_ps'])} ps")
         lines.append("")
     return "\n".join(lines)
 
