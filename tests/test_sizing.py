@@ -10,7 +10,7 @@ from mosaic_warden.devices import contested_pairs
 from mosaic_warden.seu.sizing import (PFET, POINTS, STRIKE_NS, Bench, Case, Latch, Netlist, SizingError, check_log,
                                       contest_margin, contested, contested_triples, gating_devices, group,
                                       judge_strike, judge_write, latch_of, latest, plan, read_netlist, read_output,
-                                      screened, variant, worst_point)
+                                      run_folder, screened, variant, worst_point, main)
 
 from conftest import ROOT
 
@@ -409,3 +409,21 @@ def test_a_garbled_recovers_fails(tmp_path, monkeypatch, recovers):
     monkeypatch.setenv("MOSAIC_ROOT", str(tmp_path))
     with pytest.raises(SizingError, match="recovers must be a whole number"):
         latch_of(HYDRA, read_netlist(HYDRA_SCHEMATIC, HYDRA))
+
+
+def test_the_bench_strikes_with_its_stated_charge(tmp_path):
+    bench = Bench(CELL, TT, SCHEMATIC, STAND_IN, tmp_path, charge=80e-15)
+    lines, _, _ = bench.case_lines(Case("strike", 1, "N2"), "c0")
+    armed = [line for line in lines if line.startswith("alter @istrike_n2")]
+    assert armed == [strike.alter("istrike_n2", strike.values(STRIKE_NS * 1e-9, True, 80e-15))]
+    assert strike.values(STRIKE_NS * 1e-9, True, 80e-15)[1] == pytest.approx(80e-15 / 95e-12)
+
+
+@pytest.mark.parametrize("charge, name", [(50e-15, CELL), (50.00000000000001e-15, CELL), (80e-15, f"{CELL}__80fC")])
+def test_a_run_at_another_charge_has_its_own_folder(charge, name):
+    assert run_folder(CELL, charge).name == name
+
+
+def test_a_charge_that_is_not_positive_fails(capsys):
+    assert main([CELL, "--charge-fc", "0", "--points", "tt_025C_1v80"]) == 2
+    assert "the strike charge must be positive" in capsys.readouterr().err
