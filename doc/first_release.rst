@@ -37,12 +37,16 @@ one. On this kit those are ``fs`` and ``sf`` respectively (``sf`` has the strong
 a deck test checks the drive order of the two sections. The bench takes the model path from
 the header signoff gives it, changes only the section name, keeps that corner's VDD and
 temperature, and fails when it cannot read the line. The skew list is fixed by the
-topology, not drawn: every triple that holds one of these pairs, for the data value given.
+topology, not drawn: every triple that holds one of these pairs, for the stored value given.
+The stored value is the one on the D-class nodes, which hold the complement of the D pin
+because the input inverter writes them. The sizing bench finds the same pairs from the
+schematic's CCEs (a node held by one device, with two devices that its neighbours' flip
+would turn on against it), and ``tests/test_sizing.py`` holds the two lists equal.
 
 .. list-table::
    :header-rows: 1
 
-   * - D
+   * - Value on the D-class nodes
      - Pairs that leave one node with two flipped neighbours
    * - 0
      - N1 + N9, N8 + N16, N4 + N12, N5 + N13
