@@ -329,7 +329,11 @@ latches. The figures in the failing cases are that review's and were not run aga
        temperatures before a sizing run may use it.
      - The candidate screen of *DICE latch sizing*, which drops those three PMOS sizes (and
        the nfet 0.42/0.18 um), the sizing bench's refusal of a device the screen dropped, and
-       ``tests/test_candidates.py``, which reruns the ss section on them.
+       ``tests/test_candidates.py``, which reruns the ss section on them. For the Hydra-DICE
+       latch, run H0 of *Hydra-DICE latch sizing* (the screen again, on commit ba154f5)
+       dropped the same four, and runs H1 and H2 checked every device of the schematic and
+       of its twelve alternative sizings against it. Every length of the cell is one the
+       screen kept.
    * - R14
      - medium
      - With long holding PMOS, a DICE restore time at the 10 ps cap differs from a
@@ -347,4 +351,10 @@ latches. The figures in the failing cases are that review's and were not run aga
        D-class nodes as the ones a transmission gate writes, drives D to the complement of
        their value, and begins each process with a write through D that must leave the node
        map of the cell definition (``test_a_write_through_d_must_leave_the_node_map`` and
-       ``test_the_deck_arms_each_strike_at_a_breakpoint_with_the_stated_charge``).
+       ``test_the_deck_arms_each_strike_at_a_breakpoint_with_the_stated_charge``). For the
+       Hydra-DICE latch, runs H1 and H2 of *Hydra-DICE latch sizing* reach every hold state
+       by a write through D, with D driven by ``mw_inv_1``, and name each state by the value
+       on the eight D-class nodes, which the bench finds from the schematic. The skew list
+       of *Parts of the first release still to be built* is named by that value, and
+       ``test_contested_pairs_of_the_hydra_latch_are_the_skew_list`` finds the same pairs
+       from the schematic's CCEs.

@@ -34,7 +34,7 @@ The views can be built one kind at a time:
 | `make datasheets` | the side-by-side bench against the kit cells and the datasheets, into `build/datasheets` |
 | `make block` | the routed block of `block/`, into `build/block` |
 
-The sizing runs of the DICE latch on its schematic (*DICE latch sizing* in `doc/`) are `.venv/bin/python -m mosaic_warden.seu.candidates`, which opens every (W, L) candidate in every model section, then `.venv/bin/python -m mosaic_warden.seu.sizing mw_dicelatch_1`, which refuses a device that the first one dropped. Decks and results go to `build/sizing`.
+The sizing runs of the latches on their schematics (*DICE latch sizing* and *Hydra-DICE latch sizing* in `doc/`) are `.venv/bin/python -m mosaic_warden.seu.candidates`, which opens every (W, L) candidate in every model section, then `.venv/bin/python -m mosaic_warden.seu.sizing CELL`, which refuses a device that the first one dropped. For the Hydra-DICE latch it also strikes the contested triples in the weak-NMOS section. `--charge-fc 80 --chosen-only` repeats the chosen sizes' cases at another strike charge. Decks and results go to `build/sizing`.
 
 The strike campaign and the write bench (*Strike study* in `doc/`) run inside `signoff run` as the benches `seu_dice` and `write_dice`, at every corner on the extracted netlist. They can also be run alone at a corner of the specification, with their decks, logs and per-case tables in `build/seu/CELL/CORNER`:
 
