@@ -8,6 +8,7 @@ from mosaic_warden import devices
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "devices"
 DICE = ROOT / "cells" / "mw_dicelatch_1"
+HYDRA = ROOT / "cells" / "mw_hydralatch_1"
 
 
 def definition(path):
@@ -37,6 +38,99 @@ def test_dice_without_one_cce_has_a_core_of_ten(dice):
     assert found.counts()["core"] == 10
     with pytest.raises(devices.DeviceError, match="dice_one_cce_less.cdl: the core has 10 transistors, expected 12"):
         devices.check_core(found, 12, path)
+
+
+# the core recounted from the schematic's structure
+
+def grid_neighbours(columns):
+    """Storage nodes N1, N2, ... laid out row by row; neighbours share a side."""
+    def test(a, b):
+        first, second = int(a[1:]) - 1, int(b[1:]) - 1
+        return abs(first // columns - second // columns) + abs(first % columns - second % columns) == 1
+    return test
+
+
+def ring_neighbours(size):
+    def test(a, b):
+        return (int(a[1:]) - int(b[1:])) % size in (1, size - 1)
+    return test
+
+
+def recount(path, cell):
+    """(CCE pairs, transmission-gate transistors, groups) of a latch schematic."""
+    found = devices.groups(path, cell)
+    nodes = set(cell["latch"]["nodes"])
+    listed = devices.transistors(path, cell["name"])
+    pairs = devices.cce_pairs(listed, nodes)
+    gates = [device.name for device in listed if devices.passes(device.gate.upper(), device.channel(), nodes)]
+    return pairs, gates, found
+
+
+@pytest.mark.parametrize("folder, neighbours, links, passing, counts", [
+    (HYDRA, grid_neighbours(4), 24, 16, {"core": 64, "gating": 8, "periphery": 19}),
+    (DICE, ring_neighbours(4), 4, 4, {"core": 12, "gating": 4, "periphery": 14}),
+])
+def test_core_is_the_cce_pairs_and_transmission_gates(folder, neighbours, links, passing, counts):
+    cell = definition(folder / "cell.toml")
+    path = folder / f"{folder.name}.cdl"
+    pairs, gates, found = recount(path, cell)
+
+    # one CCE on every pair of neighbouring nodes, and none elsewhere
+    nodes = sorted(cell["latch"]["nodes"])
+    expected = {frozenset((a, b)) for a in nodes for b in nodes if a < b and neighbours(a, b)}
+    joined = [frozenset((pair.a, pair.b)) for pair in pairs]
+    assert len(expected) == links
+    assert len(joined) == links and set(joined) == expected
+
+    assert len(gates) == passing
+    core = [name for pair in pairs for name in (pair.pmos, pair.nmos)] + gates
+    assert sorted(found.core) == sorted(core)
+    assert found.counts() == counts
+    devices.check_core(found, 2 * links + passing, path)
+
+
+def test_hydra_without_one_cce_has_a_core_of_sixty_two():
+    cell = definition(HYDRA / "cell.toml")
+    path = CASES / "hydra_one_cce_less.cdl"
+    pairs, gates, found = recount(path, cell)
+    assert len(pairs) == 23 and len(gates) == 16
+    assert found.counts() == {"core": 62, "gating": 8, "periphery": 19}
+    assert frozenset(("N6", "N7")) not in {frozenset((pair.a, pair.b)) for pair in pairs}
+    with pytest.raises(devices.DeviceError, match="hydra_one_cce_less.cdl: the core has 62 transistors, expected 64"):
+        devices.check_core(found, 64, path)
+
+
+def transistor(name, drain, gate, source, kind):
+    return devices.Transistor(name, drain, gate, source, f"sky130_fd_pr__{kind}fet_01v8")
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_a_pair_is_found_in_either_file_order(order):
+    both = [transistor("P", "B", "A", "VPWR", "p"), transistor("N", "A", "B", "VGND", "n")]
+    pairs = devices.cce_pairs([both[index] for index in order], {"A", "B"})
+    assert pairs == [devices.Pair("A", "B", "P", "N")]
+
+
+@pytest.mark.parametrize("nmos, paired", [
+    (("A", "B", "F"), True),       # gate on B, channel on A
+    (("B", "A", "F"), False),      # turned round: gate on A
+    (("C", "B", "F"), False),      # channel on a third net
+])
+def test_the_nmos_must_mirror_the_pmos(nmos, paired):
+    listed = [transistor("P", "B", "A", "VPWR", "p"), transistor("N", *nmos, "n")]
+    assert bool(devices.cce_pairs(listed, {"A", "B"})) == paired
+
+
+def test_two_pmos_do_not_share_one_nmos():
+    listed = [transistor("P1", "B", "A", "VPWR", "p"), transistor("P2", "B", "A", "H", "p"),
+              transistor("N1", "A", "B", "F", "n")]
+    assert [pair.pmos for pair in devices.cce_pairs(listed, {"A", "B"})] == ["P1"]
+
+
+def test_a_device_of_neither_polarity_fails():
+    listed = [devices.Transistor("R1", "A", "B", "VGND", "sky130_fd_pr__res_generic_po")]
+    with pytest.raises(devices.DeviceError, match="R1: model sky130_fd_pr__res_generic_po is neither"):
+        devices.cce_pairs(listed, {"A", "B"})
 
 
 def test_cell_without_a_latch_has_no_core():

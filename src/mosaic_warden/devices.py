@@ -82,6 +82,44 @@ def transistors(path, cell):
     return found
 
 
+@dataclass(frozen=True)
+class Pair:
+    """One CCE: a PMOS with its gate on node a and its channel on node b, and an NMOS with its gate on b and its
+    channel on a."""
+    a: str
+    b: str
+    pmos: str
+    nmos: str
+
+
+def polarity(device):
+    model = device.model.lower()
+    if "pfet" in model:
+        return "p"
+    if "nfet" in model:
+        return "n"
+    raise DeviceError(f"{device.name}: model {device.model} is neither an nfet nor a pfet")
+
+
+def cce_pairs(devices, nodes):
+    """The CCEs among devices, each transistor in at most one pair, matched in file order."""
+    nodes = {node.upper() for node in nodes}
+    kinds = {device.name: polarity(device) for device in devices}
+    used, pairs = set(), []
+    for pmos in devices:
+        a = pmos.gate.upper()
+        if kinds[pmos.name] != "p" or a not in nodes:
+            continue
+        for b in sorted(pmos.channel() & nodes - {a}):
+            nmos = next((device for device in devices if kinds[device.name] == "n" and device.name not in used
+                         and device.gate.upper() == b and a in device.channel()), None)
+            if nmos is not None:
+                used.add(nmos.name)
+                pairs.append(Pair(a, b, pmos.name, nmos.name))
+                break
+    return pairs
+
+
 def groups(cdl_path, cell):
     """Sort the transistors of a cell's schematic; cell is its cell.toml definition.
 
