@@ -234,6 +234,136 @@ def test_command_line_reports_a_missing_liberty(latch_project, monkeypatch, caps
     assert "none.lib: no such Liberty file" in capsys.readouterr().err
 
 
+# beside a second cell of ours
+
+PAIR = "mw_hydralatch_1"
+PAIR_BENCH = f"{PAIR}__tt_025C_1v80.json"
+
+
+@pytest.fixture
+def pair_project(latch_project):
+    """The DICE latch project with a Hydra-DICE latch that names the DICE latch in compare_with."""
+    (latch_project / "cells" / PAIR).mkdir()
+    shutil.copy(CASES / f"{PAIR}.toml", latch_project / "cells" / PAIR / "cell.toml")
+    shutil.copy(CASES / f"{PAIR}.cdl", latch_project / "cells" / PAIR / f"{PAIR}.cdl")
+    shutil.copy(CASES / PAIR_BENCH, latch_project / "build" / "compare" / PAIR_BENCH)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(PAIR)
+    top.shapes(layout.layer(235, 4)).insert(db.Box(0, 0, 12420, 5440))
+    layout.write(str(latch_project / "build" / "gds" / f"{PAIR}.gds"))
+    return latch_project
+
+
+def write_pair(project, liberty=CASES / "ours_pair.lib", kit=CASES / "kit_latch.lib"):
+    return datasheet.write(PAIR, project=project, liberty=liberty, kit_liberty=kit,
+                           out=project / "build" / "datasheets" / PAIR)
+
+
+def test_sheet_stands_beside_the_named_cell(pair_project):
+    lines = write_pair(pair_project).read_text().splitlines()
+    assert "| Pin | Direction | Capacitance (fF) | Kit capacitance (fF) | mw_dicelatch_1 (fF) |" in lines
+    assert "| D | input | 3.10 | 1.77 | 7.91 |" in lines
+    assert "| | mw_hydralatch_1 | sky130_fd_sc_hd__dlxtp_1 | mw_dicelatch_1 |" in lines
+    assert "| Area (um2) | 68.5216 | 15.0144 | 23.7728 |" in lines
+    assert "| Transistors | 91 | 18 | 28 |" in lines
+    assert lines[lines.index("| Group | mw_hydralatch_1 | mw_dicelatch_1 |") + 2:][:3] == [
+        "| Core | 64 | 12 |", "| Gating | 8 | 4 |", "| Periphery | 19 | 12 |"]
+    assert ("| Arc | Side state | Delay (ps) | Kit delay (ps) | mw_dicelatch_1 delay (ps) | Slew (ps) | Kit slew (ps) "
+            "| mw_dicelatch_1 slew (ps) | Energy (fJ) | Kit energy (fJ) | mw_dicelatch_1 energy (fJ) |") in lines
+    assert "|---|---|---|---|---|---|---|---|---|---|---|" in lines
+    assert "| D → Q fall | GATE=1 | 701 | 275 | 152 | 195 | 36.4 | 41.7 | 120 | 29.4 | 19.9 |" in lines
+    assert "| D=0 GATE=0 Q=1 | 40.8 | 5.76 | 29.0 |" in lines
+    assert lines[lines.index("| Constraint | Ours (ps) | Kit (ps) | mw_dicelatch_1 (ps) |") + 2:][:5] == [
+        "| Setup, D rise | 12.5 | 195 | 20.3 |", "| Setup, D fall | 442 | 37.4 | 60.0 |",
+        "| Hold, D rise | 52.1 | -184 | 0 |", "| Hold, D fall | -170 | -26.1 | -40.0 |",
+        "| GATE pulse width | 523 | 177 | 79.7 |"]
+
+
+def test_sheet_names_where_the_second_cell_figures_come_from(pair_project):
+    text = write_pair(pair_project).read_text()
+    assert ("The mw_dicelatch_1 columns are that cell's own figures from its own run of the bench, "
+            "`python -m mosaic_warden.compare mw_dicelatch_1`, at the same corner") in text
+    assert "those of mw_dicelatch_1 in `cells/mw_dicelatch_1/mw_dicelatch_1.cdl`, which holds 28" in text
+    # the comparison with the kit is unchanged by the extra column
+    assert "Our GATE pulse width is longer than the kit's, 523 ps against 177 ps." in text
+
+
+def test_empty_compare_with_gives_the_sheet_of_none(latch_project):
+    first = write_latch(latch_project).read_bytes()
+    path = latch_project / "cells" / LATCH / "cell.toml"
+    path.write_text(path.read_text().replace('site = "unithd"\n', 'site = "unithd"\ncompare_with = []\n'))
+    assert write_latch(latch_project).read_bytes() == first
+
+
+def test_named_cell_without_its_bench_result_names_the_file(pair_project):
+    (pair_project / "build" / "compare" / LATCH_BENCH).unlink()
+    with pytest.raises(datasheet.DatasheetError, match=f"{LATCH_BENCH}: no side-by-side result"):
+        write_pair(pair_project)
+
+
+def test_garbled_bench_result_of_the_named_cell_names_the_file(pair_project):
+    path = pair_project / "build" / "compare" / LATCH_BENCH
+    path.write_text(path.read_text().replace('"delay_ps": 151.5', '"delay_ps": "fast"'))
+    with pytest.raises(datasheet.DatasheetError, match=f"{LATCH_BENCH}: not a side-by-side result"):
+        write_pair(pair_project)
+
+
+def test_named_cell_missing_from_our_liberty_names_the_file(pair_project):
+    liberty = edited(pair_project, CASES / "ours_pair.lib", "ours.lib",
+                     'cell ("mw_dicelatch_1")', 'cell ("mw_other_1")')
+    with pytest.raises(datasheet.DatasheetError, match="ours.lib: .*0 groups cell\\(mw_dicelatch_1\\)"):
+        write_pair(pair_project, liberty=liberty)
+
+
+@pytest.mark.parametrize("load, fails", [("5.0", False), ("5.01", True)])
+def test_named_cell_benched_at_another_load_fails(pair_project, load, fails):
+    path = pair_project / "build" / "compare" / LATCH_BENCH
+    path.write_text(path.read_text().replace('"load_ff": 5.0', f'"load_ff": {load}'))
+    if fails:
+        with pytest.raises(datasheet.DatasheetError, match=f"{LATCH_BENCH}: load_ff 5.01, against 5 in the bench "
+                                                           f"result of {PAIR}"):
+            write_pair(pair_project)
+    else:
+        assert "| Transistors | 91 | 18 | 28 |" in write_pair(pair_project).read_text()
+
+
+def test_named_cell_without_an_arc_of_ours_names_the_file(pair_project):
+    path = pair_project / "build" / "compare" / LATCH_BENCH
+    text = path.read_text()
+    path.write_text(text.replace('"kind": "rising_edge", "edge": "fall"', '"kind": "rising_edge", "edge": "rise"'))
+    with pytest.raises(datasheet.DatasheetError, match=f"{LATCH_BENCH}: no arcs row GATE Q rising_edge fall"):
+        write_pair(pair_project)
+
+
+def test_named_cell_without_a_state_of_ours_names_the_file(pair_project):
+    path = pair_project / "build" / "compare" / LATCH_BENCH
+    path.write_text(path.read_text().replace('"state": "D=1 GATE=1 Q=1"', '"state": "D=1 GATE=1 Q=0"'))
+    with pytest.raises(datasheet.DatasheetError, match=f"{LATCH_BENCH}: no leakage row D=1 GATE=1 Q=1"):
+        write_pair(pair_project)
+
+
+@pytest.mark.parametrize("value, words", [
+    ('"mw_dicelatch_1"', "compare_with must be a list"),
+    ('["mw_dicelatch_1", 3]', "compare_with must be a list"),
+    ('["mw_hydralatch_1"]', "compare_with names mw_hydralatch_1 itself"),
+    ('["mw_dicelatch_1", "mw_dicelatch_1"]', "compare_with names mw_dicelatch_1 twice"),
+])
+def test_garbled_compare_with_names_the_definition(pair_project, value, words):
+    path = pair_project / "cells" / PAIR / "cell.toml"
+    path.write_text(path.read_text().replace('compare_with = ["mw_dicelatch_1"]', f"compare_with = {value}"))
+    with pytest.raises(datasheet.DatasheetError, match=f"cell.toml: {words}"):
+        write_pair(pair_project)
+
+
+def test_named_cell_that_is_no_latch_fails(pair_project):
+    path = pair_project / "cells" / LATCH / "cell.toml"
+    text = path.read_text()
+    path.write_text(text[:text.index("[latch]")] + '[outputs.Q]\nfunction = "D"\n')
+    with pytest.raises(datasheet.DatasheetError, match="mw_dicelatch_1/cell.toml: mw_dicelatch_1 is no latch"):
+        write_pair(pair_project)
+
+
 # worse and rounding
 
 @pytest.mark.parametrize("ours, kit, worse", [("101", "100", True), ("100", "101", False), ("100", "100", False)])
