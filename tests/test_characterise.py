@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from mosaic_warden.characterise import liberty, specify
+from mosaic_warden.characterise import library, liberty, specify
 from mosaic_warden.characterise.deck import Deck, NetlistError, ports_of
 from mosaic_warden.characterise.logic import Function, FunctionError
 from mosaic_warden.characterise.plan import FALL, RISE, Cell, other
@@ -207,6 +207,26 @@ def test_written_liberty_reads_back():
     assert timing.attrs["timing_sense"] == "non_unate"
     assert timing.one("cell_rise").numbers("values")[0][0] == pytest.approx(0.3)
     assert len(cell.all("leakage_power")) == 8
+
+
+@pytest.mark.parametrize("size, area", [("11.960 BY 2.720", 11.96 * 2.72), ("12.420 BY 5.440", 12.42 * 5.44)])
+def test_area_of_a_single_and_a_double_height_cell(tmp_path, monkeypatch, size, area):
+    (tmp_path / "build" / "lef").mkdir(parents=True)
+    site = "unithd" if size.endswith("2.720") else "mw_dbl"
+    (tmp_path / "build" / "lef" / "mw_case_1.lef").write_text(
+        f"MACRO mw_case_1\n  CLASS CORE ;\n  SIZE {size} ;\n  SITE {site} ;\nEND mw_case_1\n")
+    monkeypatch.setenv("MOSAIC_ROOT", str(tmp_path))
+    assert library.area("mw_case_1") == pytest.approx(area)
+
+
+def test_lef_without_a_size_names_the_file(tmp_path, monkeypatch):
+    (tmp_path / "build" / "lef").mkdir(parents=True)
+    (tmp_path / "build" / "lef" / "mw_case_1.lef").write_text("MACRO mw_case_1\n  SIZE 12.420 ;\nEND mw_case_1\n")
+    monkeypatch.setenv("MOSAIC_ROOT", str(tmp_path))
+    with pytest.raises(liberty.LibertyError, match="mw_case_1.lef: no SIZE"):
+        library.area("mw_case_1")
+    with pytest.raises(liberty.LibertyError, match="mw_case_2.lef: no LEF"):
+        library.area("mw_case_2")
 
 
 # specify

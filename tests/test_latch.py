@@ -159,6 +159,61 @@ def test_a_state_just_off_its_level_is_lost(volts, lost):
     assert bool(found) == lost
 
 
+# the sixteen nodes of the Hydra-DICE latch
+
+HYDRA = "mw_hydralatch_1"
+HYDRA_NETLIST = ROOT / "cells" / HYDRA / f"{HYDRA}.cdl"
+# the D-class nodes, written from DB, hold IQ_N
+D_CLASS = {"n2", "n4", "n5", "n7", "n10", "n12", "n13", "n15"}
+
+
+def test_hydra_write_reads_all_sixteen_nodes():
+    deck = latch.LatchDeck(Cell(HYDRA), HYDRA_NETLIST, corners()[TT])
+    deck.lines = []
+    deck.setup_run(1, 0.01, 0.01, "1.1 * ref")
+    ok = next(line for line in deck.lines if line.startswith("let ok"))
+    nodes = [f"n{number}" for number in range(1, 17)]
+    for node in nodes:
+        level = 0 if node in D_CLASS else 1.8
+        assert f"meas tran end{node} find v(xdut.{node}) at=$&tend" in deck.lines
+        assert f"(abs(end{node} - {level:g}) lt 0.18)" in ok
+    text = deck._text(deck.lines)
+    assert all(f"v(xdut.{node})" in text and f"let end{node} = 0" in text for node in nodes)
+
+
+def test_hydra_hold_keeps_all_sixteen_nodes():
+    deck = latch.LatchDeck(Cell(HYDRA), HYDRA_NETLIST, corners()[TT])
+    deck.lines = []
+    deck.hold_run(0, 0.01, 0.01)
+    ok = next(line for line in deck.lines if line.startswith("let ok"))
+    # D falling after the close must leave IQ = 1, so the D-class nodes stay low
+    assert ok.count("(abs(end") == 16
+    assert "(abs(endn10 - 0) lt 0.18)" in ok and "(abs(endn16 - 1.8) lt 0.18)" in ok
+
+
+def test_hydra_leakage_deck_sets_all_sixteen_nodes():
+    cell = Cell(HYDRA)
+    ports = ["D", "GATE", "Q", "VGND", "VNB", "VPB", "VPWR"]
+    text, found = latch.leakage_deck(cell, HYDRA_NETLIST, ports, corners()[TT], models())
+    assert len(found) == 6
+    # state 1 is D = 0, GATE = 0, Q = 1
+    assert found[1] == {"D": 0, "GATE": 0, "Q": 1}
+    for number in range(1, 17):
+        level = 0 if f"n{number}" in D_CLASS else 1.8
+        assert f".nodeset v(x1.n{number})={level:g}" in text
+        assert f'echo "R s1 n{number} $&n{number}_1"' in text
+    assert text.count(".nodeset") == 6 * 17
+
+
+@pytest.mark.parametrize("volts, lost", [(1.8 * 0.91, False), (1.8 * 0.89, True)])
+def test_the_last_of_sixteen_nodes_just_off_its_level_is_lost(volts, lost):
+    cell = Cell(HYDRA)
+    levels = {"Q": 1.8, **{node: (0.0 if node.lower() in D_CLASS else 1.8) for node in cell.latch.nodes}}
+    levels["N16"] = volts
+    found = latch.lost_nets(cell.latch, "Q", {"D": 0, "GATE": 0, "Q": 1}, levels, 1.8)
+    assert found == ([("N16", volts)] if lost else [])
+
+
 # Liberty and specify
 
 @pytest.fixture

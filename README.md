@@ -34,6 +34,8 @@ The views can be built one kind at a time:
 | `make datasheets` | the side-by-side bench against the kit cells and the datasheets, into `build/datasheets` |
 | `make block` | the routed block of `block/`, into `build/block` |
 
+A datasheet puts our cell beside the kit counterpart named in its `cell.toml`. A cell can also name cells of ours in `compare_with` (the Hydra-DICE latch names `mw_dicelatch_1`). Each of them gets columns of its own, with figures from its own side-by-side result (`build/compare/CELL__tt_025C_1v80.json`) and from our Liberty.
+
 The sizing runs of the DICE latch on its schematic (*DICE latch sizing* in `doc/`) are `.venv/bin/python -m mosaic_warden.seu.candidates`, which opens every (W, L) candidate in every model section, then `.venv/bin/python -m mosaic_warden.seu.sizing mw_dicelatch_1`, which refuses a device that the first one dropped. Decks and results go to `build/sizing`.
 
 The strike campaign and the write bench (*Strike study* in `doc/`) run inside `signoff run` as the benches `seu_dice` and `write_dice`, at every corner on the extracted netlist. They can also be run alone at a corner of the specification, with their decks, logs and per-case tables in `build/seu/CELL/CORNER`:
