@@ -4,7 +4,7 @@ DIVIDERCHAR "/" ;
 
 SITE mw_dbl
   CLASS CORE ;
-  SYMMETRY Y ;
+  SYMMETRY X ;
   SIZE 0.46 BY 5.44 ;
 END mw_dbl
 

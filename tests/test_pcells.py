@@ -138,11 +138,63 @@ def test_row_frame_bands(layout):
 
 def test_double_row_shares_the_middle_rail(layout):
     cell = place(layout, "Row", sites=2, rows=2)
-    nwell = db.Region(cell.begin_shapes_rec(layout.layer(*tech.layer("nwell")))).merged()
+    nwell = db.Region(cell.begin_shapes_rec(layout.layer(*tech.layer("nwell"))))
+    # drawn as one piece, not two that happen to overlap
     assert nwell.count() == 1
     box = nwell.bbox()
     assert box.bottom * layout.dbu == pytest.approx(tech.ROW["nwell"][0])
     assert box.top * layout.dbu == pytest.approx(2 * tech.ROW_HEIGHT - tech.ROW["nwell"][0])
+    assert box.left * layout.dbu == pytest.approx(-tech.ROW["nwell.overhang"])
+
+
+def spans(cell, layout, name):
+    """(bottom, top) of each merged piece of a layer, in um, lowest first."""
+    region = db.Region(cell.begin_shapes_rec(layout.layer(*tech.layer(name)))).merged()
+    return sorted((round(p.bbox().bottom * layout.dbu, 4), round(p.bbox().top * layout.dbu, 4))
+                  for p in region.each())
+
+
+def test_double_row_outline_and_rails(layout):
+    cell = place(layout, "Row", sites=3, rows=2)
+    width = 3 * tech.SITE_WIDTH
+    height = 2 * tech.ROW_HEIGHT
+    for name in ("prBoundary.boundary", "areaid.standardc"):
+        box = db.Region(cell.begin_shapes_rec(layout.layer(*tech.layer(name)))).bbox()
+        assert (box.left, box.bottom) == (0, 0)
+        assert (box.width() * layout.dbu, box.height() * layout.dbu) == pytest.approx((width, height))
+    rails = db.Region(cell.begin_shapes_rec(layout.layer(*tech.layer("met1.pin")))).merged()
+    boxes = sorted((p.bbox() for p in rails.each()), key=lambda box: box.bottom)
+    assert [box.center().y * layout.dbu for box in boxes] == pytest.approx([0, tech.ROW_HEIGHT, height])
+    assert all(box.width() * layout.dbu == pytest.approx(width) for box in boxes)
+    assert spans(cell, layout, "met1") == [(-0.24, 0.24), (2.48, 2.96), (5.2, 5.68)]
+    assert spans(cell, layout, "li1") == [(-0.085, 0.085), (2.635, 2.805), (5.355, 5.525)]
+    labels = db.Texts(cell.begin_shapes_rec(layout.layer(*tech.layer("met1.label"))))
+    named = sorted((t.y * layout.dbu, t.string) for t in labels.each())
+    assert [net for _, net in named] == ["VGND", "VPWR", "VGND"]
+
+
+@pytest.mark.parametrize("name", ["nsdm", "psdm", "hvtp", "npc"])
+def test_double_row_bands_are_mirrored_about_the_middle(layout, name):
+    cell = place(layout, "Row", sites=2, rows=2)
+    pieces = spans(cell, layout, name)
+    mirrored = sorted((round(2 * tech.ROW_HEIGHT - top, 4), round(2 * tech.ROW_HEIGHT - bottom, 4))
+                      for bottom, top in pieces)
+    assert pieces == mirrored
+    # the lower half is the single row's band
+    band = tech.PLAN["npc"] if name == "npc" else tech.ROW[name]
+    assert pieces[0][0] == pytest.approx(band[0])
+
+
+def test_double_row_keeps_the_n_implant_off_the_middle(layout):
+    cell = place(layout, "Row", sites=2, rows=2)
+    assert spans(cell, layout, "nsdm") == [(-0.19, 1.015), (4.425, 5.63)]
+    assert spans(cell, layout, "psdm") == [(1.355, 4.085)]
+
+
+@pytest.mark.parametrize("rows", [0, 3])
+def test_row_count_past_two_is_refused(layout, rows):
+    with pytest.raises(LayoutError, match="rows must be 1 or 2"):
+        place(layout, "Row", sites=2, rows=rows)
 
 
 def count(cell, layout, name):
@@ -191,3 +243,37 @@ def test_row_cell_passes_the_length_on():
     assert widths == pytest.approx([0.35, 0.5])
     with pytest.raises(LayoutError, match="L ="):
         cell.nmos(0.135, 1, l=0.2)
+
+
+def diffusion_spans(top, layout, device_layer):
+    region = db.Region(top.begin_shapes_rec(layout.layer(*tech.layer("diff")))) & \
+        db.Region(top.begin_shapes_rec(layout.layer(*tech.layer(device_layer))))
+    return sorted((round(p.bbox().bottom * layout.dbu, 4), round(p.bbox().top * layout.dbu, 4))
+                  for p in region.merged().each())
+
+
+def test_row_cell_mirrors_fingers_into_the_upper_row():
+    from mosaic_warden.pcells.cell import RowCell
+
+    cell = RowCell("mw_case_1", 6, rows=2)
+    assert cell.nmos(0.135, 1, row=1) == pytest.approx((4.785, 5.205))
+    assert cell.pmos(0.135, 1, w=0.55, row=1) == pytest.approx((2.955, 3.505))
+    cell.nmos(1.5, 2)
+    cell.pmos(1.5, 2, w=0.55)
+    top = cell.finish()
+    assert diffusion_spans(top, cell.layout, "nsdm") == [(0.235, 0.655), (4.785, 5.205)]
+    assert diffusion_spans(top, cell.layout, "psdm") == [(1.935, 2.485), (2.955, 3.505)]
+    # every upper gate crosses its diffusion from the contact row's side
+    poly = db.Region(top.begin_shapes_rec(cell.layout.layer(*tech.layer("poly"))))
+    upper = [p.bbox() for p in poly.merged().each() if p.bbox().bottom * cell.layout.dbu > 4]
+    assert upper and all(box.bottom * cell.layout.dbu == pytest.approx(4.785 - 0.13) for box in upper)
+    assert cell.level(tech.PLAN["contact.lower"], row=1) == pytest.approx(4.51)
+
+
+def test_row_cell_refuses_a_row_it_does_not_have():
+    from mosaic_warden.pcells.cell import RowCell
+
+    with pytest.raises(LayoutError, match="no row 1"):
+        RowCell("mw_case_1", 4).nmos(0.135, 1, row=1)
+    with pytest.raises(LayoutError, match="no row 2"):
+        RowCell("mw_case_1", 4, rows=2).pmos(0.135, 1, row=2)

@@ -23,8 +23,24 @@ class RowCell:
         self.layout.dbu = tech.DBU
         self.top = self.layout.create_cell(name)
         self.sites = sites
+        self.rows = rows
         self.width = sites * tech.SITE_WIDTH
+        self.height = rows * tech.ROW_HEIGHT
         self.insert("Row", 0, 0, sites=sites, rows=rows)
+
+    def level(self, y, row=0):
+        """Where a height of the lower row's plan lies in the given row; row 1 is mirrored about y = 2.72."""
+        self._check_row(row)
+        return tech.snap(2 * tech.ROW_HEIGHT - y) if row == 1 else y
+
+    def span(self, y1, y2, row=0):
+        """A y span of the lower row's plan, as (bottom, top) in the given row."""
+        a, b = self.level(y1, row), self.level(y2, row)
+        return min(a, b), max(a, b)
+
+    def _check_row(self, row):
+        if row not in range(self.rows):
+            raise geometry.LayoutError(f"{self.name} has {self.rows} row(s); there is no row {row!r}")
 
     def insert(self, pcell, x, y, mirror=False, **params):
         variant = place(self.layout, pcell, **params)
@@ -32,22 +48,29 @@ class RowCell:
         self.top.insert(db.DCellInstArray(variant.cell_index(), trans))
         return variant
 
-    def nmos(self, x, fingers, contacts="", extra="", l=tech.LENGTHS[0]):
-        """NMOS fingers of the plan's width with the diffusion's left end at x."""
+    def nmos(self, x, fingers, contacts="", extra="", l=tech.LENGTHS[0], row=0):
+        """NMOS fingers of the plan's width with the diffusion's left end at x, next to the row's VGND rail."""
         y = PLAN["ndiff.bottom"]
         w = tech.DEVICES[tech.NFET]["w_min"]
-        self.insert("Mos", x, y, device=tech.NFET, w=w, fingers=fingers, contacts=contacts, extra=extra, l=l)
-        return y, tech.snap(y + w)
+        self._mos(x, y, row, device=tech.NFET, w=w, fingers=fingers, contacts=contacts, extra=extra, l=l)
+        return self.span(y, tech.snap(y + w), row)
 
-    def pmos(self, x, fingers, contacts="", extra="", w=None, l=tech.LENGTHS[0]):
-        """PMOS fingers hanging from the plan's upper diffusion edge."""
+    def pmos(self, x, fingers, contacts="", extra="", w=None, l=tech.LENGTHS[0], row=0):
+        """PMOS fingers hanging from the plan's upper diffusion edge, next to the row's VPWR rail."""
         w = PLAN["pfet.w_max"] if w is None else w
         if w > PLAN["pfet.w_max"] + 1e-9:
             raise geometry.LayoutError(f"PMOS W = {w} um does not fit under the upper contact row "
                                        f"(at most {PLAN['pfet.w_max']} um)")
         y = tech.snap(PLAN["pdiff.top"] - w)
-        self.insert("Mos", x, y, device=tech.PFET, w=w, fingers=fingers, contacts=contacts, extra=extra, l=l)
-        return y, PLAN["pdiff.top"]
+        self._mos(x, y, row, device=tech.PFET, w=w, fingers=fingers, contacts=contacts, extra=extra, l=l)
+        return self.span(y, PLAN["pdiff.top"], row)
+
+    def _mos(self, x, y, row, **params):
+        self._check_row(row)
+        if row == 1:
+            self.insert("Mos", x, self.level(y, row), mirror=True, **params)
+        else:
+            self.insert("Mos", x, y, **params)
 
     @staticmethod
     def contact_li(bottom, top):

@@ -53,18 +53,26 @@ def draw_row(cell, sites, rows=1, labels=True):
     draw(cell, "areaid.standardc", 0, 0, width, height)
 
     over = ROW["nwell.overhang"]
-    for k in range(rows):
-        base = k * tech.ROW_HEIGHT
-        mirrored = k % 2 == 1
-        y1, y2 = _band(*ROW["nwell"], mirrored, base)
-        draw(cell, "nwell", -over, y1, width + over, y2)
-        for name in ("nsdm", "psdm", "hvtp"):
-            y1, y2 = _band(*ROW[name], mirrored, base)
-            draw(cell, name, 0, y1, width, y2)
-        y1, y2 = _band(*tech.PLAN["npc"], mirrored, base)
-        draw(cell, "npc", 0, y1, width, y2)
+    bands = {"nwell": ROW["nwell"], "nsdm": ROW["nsdm"], "psdm": ROW["psdm"], "hvtp": ROW["hvtp"],
+             "npc": tech.PLAN["npc"]}
+    for name, band in bands.items():
+        spans = [_band(*band, k % 2 == 1, k * tech.ROW_HEIGHT) for k in range(rows)]
+        left, right = (-over, width + over) if name == "nwell" else (0, width)
+        for y1, y2 in _merged(spans):
+            draw(cell, name, left, y1, right, y2)
     draw_rails(cell, width, rows, labels)
     return width, height
+
+
+def _merged(spans):
+    """Touching or overlapping y spans joined, so that the shared n-well of a double row is one piece."""
+    out = []
+    for y1, y2 in sorted(spans):
+        if out and y1 <= out[-1][1] + 1e-9:
+            out[-1] = (out[-1][0], max(out[-1][1], y2))
+        else:
+            out.append((y1, y2))
+    return out
 
 
 def draw_tap(cell, kind, x1, y1, x2, y2):
