@@ -21,7 +21,9 @@ def test_gds_is_flat_and_on_the_row(built_cells, cell_name):
     outline = shapes(layout, cell, "prBoundary.boundary").bbox()
     assert outline.left == 0 and outline.bottom == 0
     assert (outline.width() * layout.dbu / tech.SITE_WIDTH) == pytest.approx(round(outline.width() * layout.dbu / tech.SITE_WIDTH))
-    assert outline.height() * layout.dbu == pytest.approx(tech.ROW_HEIGHT)
+    site = tomllib.loads((ROOT / "cells" / cell_name / "cell.toml").read_text())["site"]
+    rows = 2 if site == tech.DOUBLE_SITE else 1
+    assert outline.height() * layout.dbu == pytest.approx(rows * tech.ROW_HEIGHT)
     area = shapes(layout, cell, "areaid.standardc")
     assert area.bbox() == outline
     grid = round(tech.GRID / layout.dbu)
