@@ -63,11 +63,18 @@ def node_regions(path, named):
     found = {}
     for name, boxes in named.items():
         nets = set()
-        for x1, x2, well in boxes:
+        for box in boxes:
+            x1, x2, well = box[:3]
             match = [p for p in wells[well].each()
                      if p.bbox().left == round(x1 / dbu) and p.bbox().right == round(x2 / dbu)]
+            # a double-height cell can hold the same extent in both rows, so a y inside the region picks one
+            if len(box) > 3:
+                match = [p for p in match if p.bbox().bottom <= round(box[3] / dbu) <= p.bbox().top]
             if not match:
                 raise MeasureError(f"{path}: no {well}-type source/drain region of {name} from x = {x1} to {x2}")
+            if len(match) > 1:
+                raise MeasureError(f"{path}: {len(match)} {well}-type regions run from x = {x1} to {x2}; "
+                                   f"give a y for {name}")
             centre = match[0].bbox().center()
             net = l2n.probe_net(wells[well], db.DPoint(centre.x * dbu, centre.y * dbu))
             if net is None:
@@ -107,16 +114,18 @@ def measure(path, named, pairs):
     return {pair: separation(regions[pair[0]], regions[pair[1]], dbu) for pair in pairs}
 
 
-def synthetic(path, boxes):
-    """A flat GDS of n-type diffusion boxes, each with its own licon and li1."""
+def synthetic(path, boxes, rows=(0.0,)):
+    """A flat GDS of n-type diffusion boxes, each with its own licon and li1, repeated at each row offset."""
     layout = db.Layout()
     layout.dbu = tech.DBU
     cell = layout.create_cell("case")
-    for x1, x2 in boxes:
-        for name in ("diff", "li1"):
-            cell.shapes(layout.layer(*tech.layer(name))).insert(db.DBox(x1, 0.235, x2, 0.655))
-        middle = (x1 + x2) / 2
-        cell.shapes(layout.layer(*tech.layer("licon"))).insert(db.DBox(middle - 0.085, 0.36, middle + 0.085, 0.53))
-    cell.shapes(layout.layer(*tech.layer("nsdm"))).insert(db.DBox(-1, -0.19, 20, 1.015))
+    for base in rows:
+        for x1, x2 in boxes:
+            for name in ("diff", "li1"):
+                cell.shapes(layout.layer(*tech.layer(name))).insert(db.DBox(x1, base + 0.235, x2, base + 0.655))
+            middle = (x1 + x2) / 2
+            cell.shapes(layout.layer(*tech.layer("licon"))).insert(
+                db.DBox(middle - 0.085, base + 0.36, middle + 0.085, base + 0.53))
+        cell.shapes(layout.layer(*tech.layer("nsdm"))).insert(db.DBox(-1, base - 0.19, 20, base + 1.015))
     layout.write(str(path))
     return path
