@@ -341,3 +341,19 @@ here, nor other loads on Q, other GATE slews or device mismatch. Section ff was 
 candidate screen but not run in the bench. The strike campaign on the extracted netlist
 covers every single, pair and triple and every periphery net, and the characterisation gives
 the delays and leakage of the drawn cell.
+
+What the sizes mean for the layout
+----------------------------------
+
+The cell is not drawn yet. The sizes above set most of its width: the 32 PMOS of L 0.5 um
+(24 CCE and 8 transmission-gate devices) take about 0.78 um each in a strip, so the 16 in
+each row fill about 12.5 um, 27 sites, before any other device. The attempts at the layout
+in this issue placed every device with the drawn separations of *Parts of the first release
+still to be built* in no less than about 43 sites, judged from the layout scripts'
+coordinates and not from a GDS. That is about 108 um2, 7.2 times the kit latch, against the
+area target of four times (23 sites) and the plan's 26 to 32 sites. The same placements left
+11 to 14 nets crossing the worst cut of a row, where li1, met1 and met2 carry about 12 tracks
+with their contacts, and no routing of them was finished. CCE PMOS of L 0.35 um would save
+about 0.15 um a finger, at a contest margin of 19.0% of VDD and 7.12 times the kit latch's
+leakage (the alternatives above). The row ``release:cell:mw_hydralatch_1`` of
+``signoff/pending`` keeps this open.
