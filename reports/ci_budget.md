@@ -1,6 +1,24 @@
 # CI stage times
 
-Run C3: `.ci/run` on a fresh clone of commit 1ccd2e0, under `taskset -c 0,1` (2 cores), with an empty HOME and `CI=true`, on 2026-12-20. It is the first run of the DICE latch with its input stage and of the characteriser that judges every storage node. It ended in `SIGNOFF OPEN` with exit status 0, 525 s of stage time in all (about 9 minutes).
+Run C4: `.ci/run` on a fresh clone of commit d117fb4, under `taskset -c 0,1` (2 cores), with an empty HOME and `CI=true`, on 2026-12-20. It holds the Hydra-DICE latch's schematic, sizing bench and datasheet support, but not the cell itself, which has no layout yet, so no stage characterises or signs it off. It ended in `SIGNOFF OPEN` with exit status 0, 534 s of stage time in all (about 9 minutes).
+
+| Stage | What runs | 2 cores | Plan's budget (2 cores) |
+|---|---|---|---|
+| venv | fresh venv, klayout and pytest from PyPI | 13 s | 3 min |
+| views | GDS and LEF of 4 cells | 2 s | 3 min for all cells |
+| lib | extraction, characterisation of 4 cells at 2 corners, Liberty, specify blocks | 293 s | 12 min for all cells |
+| sheets | side-by-side bench against the kit cells at tt, datasheets | 54 s | not set |
+| block | the read-out block through OpenROAD flow scripts to `finish` | 54 s | 8 min |
+| test | pytest, 468 passed and 2 expected failures | 92 s | 2 min |
+| signoff | `make`, which finds everything built and runs `signoff run signoff/mosaic.toml` whole | 26 s | 10 min for the strike and write benches, the rest not set |
+
+Seconds per check in signoff, from `build/signoff/mosaic/report.json` of run C4: arcs 24.0, logic 19.7, spec 18.6, routed 17.1, abutment 16.0, drc 12.0, lvs 2.5, pex 2.5, lef 1.8, liberty 1.7, original 1.4, rebuilt 0.2.
+
+The Hydra-DICE latch's characterisation was timed on its schematic, copied in as a stand-in for the extracted netlist, with the characteriser of commit 7428f4a, pinned to 4 cores that other runs were also using: 694 s and 596 ngspice runs at tt_025C_1v80, 758 s and 644 runs at ss_100C_1v60, one process a corner. That is 3.6 times the DICE latch's deck at tt on the same machine (191 s, 570 runs). With both corners in parallel it alone would fill about 13 minutes of the lib stage on 2 cores, over the plan's 12 minutes for all cells. The hold searches take 604 s of the 694 s at tt, because they run at the 2 ps cap from the start of each run. The drawn cell will be slower, since the extracted netlist adds its parasitics.
+
+## Run C3
+
+`.ci/run` on a fresh clone of commit 1ccd2e0, under `taskset -c 0,1` (2 cores), with an empty HOME and `CI=true`, on 2026-12-20. It is the first run of the DICE latch with its input stage and of the characteriser that judges every storage node. It ended in `SIGNOFF OPEN` with exit status 0, 525 s of stage time in all (about 9 minutes).
 
 | Stage | What runs | 2 cores | Plan's budget (2 cores) |
 |---|---|---|---|
