@@ -510,13 +510,19 @@ def neighbour(project, name, liberty, latch):
     if "latch" not in data:
         raise DatasheetError(f"{project / 'cells' / name / 'cell.toml'}: {name} is no latch, so it cannot stand "
                              f"beside one")
+    table, found, schematic = latch_groups(project, name, data)
+    return Neighbour(name, result, entry, found, schematic, constraints(liberty, entry, name, table)), path
+
+
+def latch_groups(project, name, data):
+    """A latch's table from its definition, and its device groups counted in its schematic."""
     table = latch_table(data, project / "cells" / name / "cell.toml")
     schematic = f"cells/{name}/{name}.cdl"
     try:
         found = groups(project / schematic, data)
     except DeviceError as error:
         raise DatasheetError(str(error)) from error
-    return Neighbour(name, result, entry, found, schematic, constraints(liberty, entry, name, table)), path
+    return table, found, schematic
 
 
 def write(cell, project=None, liberty=None, kit_liberty=None, out=None, bench_path=None):
@@ -544,12 +550,7 @@ def write(cell, project=None, liberty=None, kit_liberty=None, out=None, bench_pa
     kit = liberty_cell(kit_liberty, counterpart)
     latch = None
     if "latch" in data:
-        table = latch_table(data, project / "cells" / cell / "cell.toml")
-        schematic = f"cells/{cell}/{cell}.cdl"
-        try:
-            found = groups(project / schematic, data)
-        except DeviceError as error:
-            raise DatasheetError(str(error)) from error
+        table, found, schematic = latch_groups(project, cell, data)
         latch = (found, schematic, constraints(liberty, ours, cell, table),
                  constraints(kit_liberty, kit, counterpart, table))
     others, paths = [], {}
