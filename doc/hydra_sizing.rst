@@ -353,7 +353,9 @@ still to be built* in no less than about 43 sites, judged from the layout script
 coordinates and not from a GDS. That is about 108 um2, 7.2 times the kit latch, against the
 area target of four times (23 sites) and the plan's 26 to 32 sites. The same placements left
 11 to 14 nets crossing the worst cut of a row, where li1, met1 and met2 carry about 12 tracks
-with their contacts, and no routing of them was finished. CCE PMOS of L 0.35 um would save
+with their contacts. The furthest of them, on branch hydra-layout2 (commit e4b2186), places
+every device in 51 sites (127.6 um2, 8.5 times the kit latch) with every required separation
+at 1.0 um or more on its GDS, but only part of it is wired. CCE PMOS of L 0.35 um would save
 about 0.15 um a finger, at a contest margin of 19.0% of VDD and 7.12 times the kit latch's
 leakage (the alternatives above). The row ``release:cell:mw_hydralatch_1`` of
 ``signoff/pending`` keeps this open.
