@@ -573,7 +573,8 @@ class Bench:
         for node in latch.nodes:
             if case.kind == "strike" and node in case.nodes:
                 discharge = latch.levels(case.value)[node] == 1 if case.discharge is None else case.discharge
-                lines.append(strike.alter(self.strike_name(node), strike.values(STRIKE_NS * 1e-9, discharge, self.charge)))
+                numbers = strike.values(STRIKE_NS * 1e-9, discharge, self.charge)
+                lines.append(strike.alter(self.strike_name(node), numbers))
             else:
                 lines.append(strike.alter(self.strike_name(node), strike.quiet()))
         lines.append(f"tran 1p {seconds(stop)} 0 {MAX_STEP_PS}p")
@@ -754,8 +755,8 @@ def sweep(cell, driver_path, points, command, candidates, charge=strike.CHARGE, 
     except CandidateError as error:
         raise SizingError(str(error)) from None
 
-    def bench(point, variant_name):
-        name = point.name if variant_name == "chosen" else f"{variant_name}__{point.name}"
+    def bench(point, variant_name, part=""):
+        name = (point.name if variant_name == "chosen" else f"{variant_name}__{point.name}") + part
         made = Bench(cell, point, netlist_path, driver_path, folder / name, variant_name, command, charge)
         screened(made.netlist, sizes, VARIANTS[variant_name][2])
         return made
@@ -764,12 +765,10 @@ def sweep(cell, driver_path, points, command, candidates, charge=strike.CHARGE, 
     chosen = [bench(point, "chosen") for point in points]
     cases = plan(chosen[0].latch)
     jobs = [(item, cases) for item in chosen]
-    for index, item in enumerate(chosen):
+    for item in chosen:
         triples = plan(item.latch, item.netlist, item.point)[len(cases):]
         if triples:
-            extra = Bench(cell, item.point, netlist_path, driver_path, folder / f"{item.point.name}__triples",
-                          "chosen", command, charge)
-            jobs.append((extra, triples))
+            jobs.append((bench(item.point, "chosen", "__triples"), triples))
     outcomes = run_jobs(jobs)
     found = {item.point.name: [] for item in chosen}
     for (item, _), results in zip(jobs, outcomes):
