@@ -10,6 +10,11 @@ loaded once. ``mosaic-warden liberty CORNER`` then gathers the figures of every 
 into ``build/lib/mosaic_warden__CORNER.lib``, and ``make lib`` does both for every cell and
 corner.
 
+The Liberty covers exactly these two corners, tt at 1.8 V and 25 C and ss at 1.6 V and
+100 C, and ss_100C_1v60 is not a slow bound. At 1.6 V the hvt devices are slower cold than
+hot, so slow silicon at 25 C is slower than ss_100C_1v60. At ss, 1.6 V and 25 C the DICE
+latch fails that Liberty's setup, hold and GATE pulse width.
+
 Arcs
 ----
 
@@ -67,8 +72,8 @@ Measurements
    * - three-state capacitance
      - the same at the output, driven by a ramp while the driver is off
    * - enable delay
-     - as a delay, with the output held at the other rail until 50 ps before the enabling
-       edge
+     - as a delay on the first enabling edge of the run, from the steady disabled state,
+       with the output held at the other rail until 50 ps before the enabling ramp starts
    * - disable delay
      - the output held at VDD/2 by an ideal source; from the disabling edge's 50% point
        until the current that the cell drives into that source has fallen to a tenth of its
@@ -125,20 +130,24 @@ caps read 0.217 V, enough to put the hold limit on the wrong side of 10% of VDD.
    * - D capacitance
      - D up and down while the latch is transparent, and while it holds 0 and 1
 
-The setup and hold tables are 3 x 3, GATE slew by D slew, at 0.01, 0.5 and 1.5 ns, and are
-taken against the falling GATE for each edge of D. The searches run inside ngspice, as a
+The setup and hold tables are 3 x 3, GATE slew by D slew, at 0.01, 0.5 and 1.5 ns, with Q
+loaded by 0.5 fF, the least table load, and are taken against the falling GATE for each edge
+of D. Pulse-width runs load Q the same way. The searches run inside ngspice, as a
 ``while`` loop per table point. A loop starts from the result of the point before it (the
 first point of a row from the first point of the row above), brackets the limit by widening
 its step, then halves the bracket until it is under 2 ps, and stops after 40 runs. The value
 written is the passing end of the bracket. A search that runs out of runs, or a setup or hold
 that reaches the earliest gap the run can hold (0.6 ns plus GATE's ramp plus half of D's ramp),
 stops the characteriser. The setup and pulse width definitions are those of the kit's
-``violation_delay_degrade_pct`` of 10, with one addition. A run ends 1 ns after the later of
-its two edges, and there every storage node of the cell definition must be within 10% of VDD
-of its level, as well as Q. Near its setup limit the DICE latch with the input stage
-writes N2 and N4 at once but raises N1 or N3 slowly through its long CCE PMOS, so Q can read
-the new value at the end of the run while two nodes still sit near mid-rail, and the latch
-then falls back to the old value a nanosecond later. The second deck below found this in
+``violation_delay_degrade_pct`` of 10, with one addition. A setup or hold run ends at the
+50% point of the edge that its gap is counted from (D's for setup, GATE's for hold), plus the
+gap's absolute value, the whole ramps of GATE and D, and 1 ns. A pulse-width run ends one
+whole GATE ramp and 1 ns after GATE's falling 50% point. Every storage node of the cell
+definition, as well as Q, must be within 10% of VDD of its level 1 ps before that end. Near
+its setup limit the DICE latch with the input stage writes N2 and N4 at once but raises N1
+or N3 slowly through its long CCE PMOS, so Q can read the new value at the end of the run
+while two nodes still sit near mid-rail, and the latch then falls back to the old value a
+nanosecond later. The second deck below found this in
 the first characterisation of that latch, where Q alone was judged: at the setup it gave for
 D rising, Q rose and fell back to 0 about 1.5 ns after GATE closed.
 

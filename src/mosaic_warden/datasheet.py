@@ -444,8 +444,9 @@ def page(cell, data, ours, kit, result, latch=None, others=(), paths=None):
                   f"and the pulse width is the shortest high pulse on {enable} that still writes. Our "
                   f"characteriser puts setup and pulse width where the delay to {output} has grown by "
                   f"{PUSH_OUT:.0%}, and hold where the stored {output} moves by {GLITCH:.0%} of VDD. In both, "
-                  f"every storage node must also sit within {GLITCH:.0%} of VDD of its level 1 ns after the "
-                  f"later edge. The kit's figures come from its makers' characterisation."]
+                  f"every storage node must also sit within {GLITCH:.0%} of VDD of its level at the end of the "
+                  f"run, as *Characterisation* (Latches) defines it. The kit's figures come from its makers' "
+                  f"characterisation."]
 
     # where ours is worse
     sources = "the capacitances and constraints" if latch else "the capacitances"

@@ -54,7 +54,7 @@ c_pulse_far q_pulse_far 0 {load}
 c_pulse_at q_pulse_at 0 {load}
 c_pulse_past q_pulse_past 0 {load}
 
-* every storage node is read 1 ns after the later of the two edges, where the characteriser judges a write or a hold
+* every storage node is read where the characteriser's run ends (Characterisation, section Latches)
 .csparam judge_setup_at = {moved + abs(setup) + 2 * ramp + 1n}
 .csparam judge_setup_past = {moved + abs(setup - past) + 2 * ramp + 1n}
 .csparam judge_hold_at = {moved + abs(hold) + 2 * ramp + 1n}

@@ -34,6 +34,8 @@ The views can be built one kind at a time:
 | `make datasheets` | the side-by-side bench against the kit cells and the datasheets, into `build/datasheets` |
 | `make block` | the routed block of `block/`, into `build/block` |
 
+The Liberty covers exactly the two corners of the specification, tt_025C_1v80 and ss_100C_1v60, and the second is not a slow bound. At 1.6 V the hvt devices are slower cold than hot, so slow silicon at 25 C is slower than ss_100C_1v60, and there the DICE latch fails that Liberty's setup, hold and GATE pulse width (*Characterisation* in `doc/`).
+
 A datasheet puts our cell beside the kit counterpart named in its `cell.toml`. A cell can also name cells of ours in `compare_with` (the Hydra-DICE latch names `mw_dicelatch_1`). Each of them gets columns of its own, with figures from its own side-by-side result (`build/compare/CELL__tt_025C_1v80.json`) and from our Liberty.
 
 The sizing runs of the latches on their schematics (*DICE latch sizing* and *Hydra-DICE latch sizing* in `doc/`) are `.venv/bin/python -m mosaic_warden.seu.candidates`, which opens every (W, L) candidate in every model section, then `.venv/bin/python -m mosaic_warden.seu.sizing CELL`, which refuses a device that the first one dropped. For the Hydra-DICE latch it also strikes the contested triples in the weak-NMOS section. `--charge-fc 80 --chosen-only` repeats the chosen sizes' cases at another strike charge. Decks and results go to `build/sizing`.

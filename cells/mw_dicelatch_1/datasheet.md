@@ -68,7 +68,7 @@ Energy is what VPWR and VPB deliver in the 4 ns from the start of the input ramp
 | Hold, D fall | -152 | -26.1 |
 | GATE pulse width | 461 | 177 |
 
-Both columns come from the Liberty files at tt_025C_1v80 (mosaic_warden__tt_025C_1v80 and sky130_fd_sc_hd__tt_025C_1v80), read at a GATE slew of 0.01 ns and, for setup and hold, a D slew of 0.01 ns. Setup and hold are taken against GATE's falling edge, and the pulse width is the shortest high pulse on GATE that still writes. Our characteriser puts setup and pulse width where the delay to Q has grown by 10%, and hold where the stored Q moves by 10% of VDD. In both, every storage node must also sit within 10% of VDD of its level 1 ns after the later edge. The kit's figures come from its makers' characterisation.
+Both columns come from the Liberty files at tt_025C_1v80 (mosaic_warden__tt_025C_1v80 and sky130_fd_sc_hd__tt_025C_1v80), read at a GATE slew of 0.01 ns and, for setup and hold, a D slew of 0.01 ns. Setup and hold are taken against GATE's falling edge, and the pulse width is the shortest high pulse on GATE that still writes. Our characteriser puts setup and pulse width where the delay to Q has grown by 10%, and hold where the stored Q moves by 10% of VDD. In both, every storage node must also sit within 10% of VDD of its level at the end of the run, as *Characterisation* (Latches) defines it. The kit's figures come from its makers' characterisation.
 
 ## Where ours is worse
 
