@@ -147,9 +147,9 @@ definition, as well as Q, must be within 10% of VDD of its level 1 ps before tha
 its setup limit the DICE latch with the input stage writes N2 and N4 at once but raises N1
 or N3 slowly through its long CCE PMOS, so Q can read the new value at the end of the run
 while two nodes still sit near mid-rail, and the latch then falls back to the old value a
-nanosecond later. The second deck below found this in
-the first characterisation of that latch, where Q alone was judged: at the setup it gave for
-D rising, Q rose and fell back to 0 about 1.5 ns after GATE closed.
+nanosecond later. The second deck below found this in the first characterisation of that
+latch, where Q alone was judged: at the setup it gave for D rising, Q rose and fell back to 0
+about 1.5 ns after GATE closed.
 
 Verilog timing
 --------------
